@@ -1,0 +1,38 @@
+* Meeda CMRR at 100 kHz, differential gain over common-mode gain
+.include $ROOT/circuits/meeda.sp
+.include $ROOT/circuits/meeda_core.sp
+
+* supplies and bench references
+vdd vdd 0 {vdd}
+vvcm vcm 0 0.35
+iref 0 iref 2.5u
+
+* amplifier running, shorts open
+vbias bias_en 0 {vdd}
+vcmfb cmfb_en 0 {vdd}
+vshort short_en 0 0
+
+* input about 0.25 V common mode, 1 kOhm source on each side
+vincm incm 0 dc 0.25 ac 0
+vid vid 0 dc 0 ac 1
+esp sp incm vid 0 0.5
+esn sn incm vid 0 -0.5
+rsp sp inp 1k
+rsn sn inn 1k
+
+xamp vdd 0 inp inn outp outn vcm iref bias_en cmfb_en short_en meeda
+cloadp outp 0 1p
+cloadn outn 0 1p
+
+* the same sample twice, so both gains see one mismatch draw
+.control
+ac lin 1 100k 100k
+let adm = mag(v(outp) - v(outn))
+alter vid acmag=0
+alter vincm acmag=1
+ac lin 1 100k 100k
+let acm = mag(v(outp) - v(outn))
+let cmrr = 20*log10(adm[0]/acm[0])
+echo "cmrr_db = $&cmrr"
+.endc
+.end

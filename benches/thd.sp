@@ -1,0 +1,32 @@
+* Meeda THD, 20 mV peak 100 kHz differential input
+.include $ROOT/circuits/meeda.sp
+.include $ROOT/circuits/meeda_core.sp
+
+* supplies and bench references
+vdd vdd 0 {vdd}
+vvcm vcm 0 0.35
+iref 0 iref 2.5u
+
+* amplifier running, shorts open
+vbias bias_en 0 {vdd}
+vcmfb cmfb_en 0 {vdd}
+vshort short_en 0 0
+
+* sine about 0.25 V common mode, 1 kOhm source on each side
+vincm incm 0 0.25
+vid vid 0 sin(0 20m 100k)
+esp sp incm vid 0 0.5
+esn sn incm vid 0 -0.5
+rsp sp inp 1k
+rsn sn inn 1k
+
+xamp vdd 0 inp inn outp outn vcm iref bias_en cmfb_en short_en meeda
+cloadp outp 0 1p
+cloadn outn 0 1p
+
+* three periods to settle, five measured
+.control
+tran 20n 80u 0 20n
+write thd.raw v(outp) v(outn)
+.endc
+.end

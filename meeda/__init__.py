@@ -1,0 +1,1 @@
+"""Meeda measurement scripts for the signoff benches."""
