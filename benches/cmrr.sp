@@ -20,9 +20,10 @@ esn sn incm vid 0 -0.5
 rsp sp inp 1k
 rsn sn inn 1k
 
+* 1 pF load plus 0.2 pF for the next stage's input
 xamp vdd 0 inp inn outp outn vcm iref bias_en cmfb_en short_en meeda
-cloadp outp 0 1p
-cloadn outn 0 1p
+cloadp outp 0 1.2p
+cloadn outn 0 1.2p
 
 * the same sample twice, so both gains see one mismatch draw
 .control
@@ -32,7 +33,7 @@ alter vid acmag=0
 alter vincm acmag=1
 ac lin 1 100k 100k
 let acm = mag(v(outp) - v(outn))
-let cmrr = 20*log10(adm[0]/acm[0])
+let cmrr = 20*log10(ac1.adm/acm)
 echo "cmrr_db = $&cmrr"
 .endc
 .end

@@ -20,9 +20,10 @@ esn sn incm vid 0 -0.5
 rsp sp inp 1k
 rsn sn inn 1k
 
+* 1 pF load plus 0.2 pF for the next stage's input
 xamp vdd 0 inp inn outp outn vcm iref bias_en cmfb_en short_en meeda
-cloadp outp 0 1p
-cloadn outn 0 1p
+cloadp outp 0 1.2p
+cloadn outn 0 1.2p
 
 .control
 dc vid -10m 10m 10m
