@@ -1,0 +1,80 @@
+* Meeda wake-up, whole circuit with the synthesised sequencer, 20 mV dc input
+.include $ROOT/circuits/meeda.sp
+.include $ROOT/circuits/meeda_core.sp
+.include $ROOT/build/seq/meeda_seq.sp
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* supplies and bench references
+vdd vdd 0 {vdd}
+vvcm vcm 0 0.35
+iref 0 iref 2.5u
+
+* The clock and enable drivers run from a supply of their own, so that vdd
+* carries only the amplifier and the sequencer.
+vbench vbench 0 {vdd}
+
+* 8 MHz clock, rising edges at 62.5 ns + k 125 ns
+vclk clksrc 0 pulse(0 {vdd} 62.5n 1n 1n 61.5n 125n)
+xclka clkb clksrc vbench 0 sg13g2_inv_1
+xclkb clk clkb vbench 0 sg13g2_inv_1
+
+* en rises 3 ns after the clock edge at 562.5 ns
+ven ensrc 0 pulse(0 {vdd} 565.5n 1n 1n 1 2)
+xena enb ensrc vbench 0 sg13g2_inv_1
+xenb en enb vbench 0 sg13g2_inv_1
+
+* 20 mV differential at 0.25 V common mode, 1 kOhm source on each side
+vsp sp 0 0.26
+vsn sn 0 0.24
+rsp sp inp 1k
+rsn sn inn 1k
+
+xamp vdd 0 inp inn outp outn vcm iref bias_en cmfb_en short_en meeda
+xseq vdd 0 clk en bias_en cmfb_en short_en ready meeda_seq
+* 1 pF load plus 0.2 pF for the next stage's input
+cloadp outp 0 1.2p
+cloadn outn 0 1.2p
+
+.control
+save v(outp) v(outn) v(inp) v(inn) v(en) v(ready) v(vdd) i(vdd) i(vvcm)
+
+* The step is held to 0.25 ns. With 1 or 2 ns, Newton diverged at some clock
+* edges once the amplifier ran (node voltages beyond 1e10 V, then timestep too
+* small). KLU made it worse and is not used.
+tran 0.1n 6u 0 0.25n
+
+* a run cut short must give no figure
+let last = time[length(time) - 1]
+if last < 6u - 1n
+  echo "error: transient stopped at $&last s"
+  quit 1
+end
+write wakeup.raw v(outp) v(outn) v(inp) v(inn) v(en)
+
+* active power over the last microsecond, vdd alone
+meas tran idd_active avg i(vdd) from=5u to=6u
+meas tran vdd_active avg v(vdd) from=5u to=6u
+let p_mw = -idd_active*vdd_active*1e3
+if p_mw <= 0
+  echo "error: no active power measured"
+  quit 1
+end
+echo "p_mw = $&p_mw"
+
+* peak vcm current from the enable edge on, either sign
+let ivcm = abs(i(vvcm))
+meas tran ivcm_peak max ivcm from=565n to=6u
+let i_vcm_peak_ua = ivcm_peak*1e6
+echo "i_vcm_peak_ua = $&i_vcm_peak_ua"
+
+* rough settling check, last time the output is off its final value by 1 %
+let vod = v(outp) - v(outn)
+meas tran vod_final avg vod from=5.5u to=6u
+let off = abs(vod - vod_final) gt 0.01*abs(vod_final)
+let settle_check_us = (vecmax(time*off) - 565.5n)*1e6
+echo "settle_check_us = $&settle_check_us"
+let high = v(ready) gt 0.5*vdd_active
+let ready_check_us = (vecmin(time*high + 1 - high) - 565.5n)*1e6
+echo "ready_check_us = $&ready_check_us"
+.endc
+.end

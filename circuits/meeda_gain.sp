@@ -1,0 +1,52 @@
+* meeda_gain: rppd feedback divider with weak output shorts to vcm
+.subckt meeda_gain vdd vss outp outn fbp fbn vcm short_en
+
+* R2, positive side
+* rppd unit w=1u l=3.62u: 260 Ohm/sq over 3.6 squares plus 70 Ohm of heads is 1.00 kOhm at typical
+xr2p1  outp  np1   vss rppd w=1u l=3.62u
+xr2p2  np1   np2   vss rppd w=1u l=3.62u
+xr2p3  np2   np3   vss rppd w=1u l=3.62u
+xr2p4  np3   np4   vss rppd w=1u l=3.62u
+xr2p5  np4   np5   vss rppd w=1u l=3.62u
+xr2p6  np5   np6   vss rppd w=1u l=3.62u
+xr2p7  np6   np7   vss rppd w=1u l=3.62u
+xr2p8  np7   np8   vss rppd w=1u l=3.62u
+xr2p9  np8   np9   vss rppd w=1u l=3.62u
+xr2p10 np9   fbp   vss rppd w=1u l=3.62u
+
+* R1 pair, mid left floating
+xr1p   fbp   mid   vss rppd w=1u l=3.62u
+xr1n   mid   fbn   vss rppd w=1u l=3.62u
+
+* R2, negative side
+xr2n1  outn  nn1   vss rppd w=1u l=3.62u
+xr2n2  nn1   nn2   vss rppd w=1u l=3.62u
+xr2n3  nn2   nn3   vss rppd w=1u l=3.62u
+xr2n4  nn3   nn4   vss rppd w=1u l=3.62u
+xr2n5  nn4   nn5   vss rppd w=1u l=3.62u
+xr2n6  nn5   nn6   vss rppd w=1u l=3.62u
+xr2n7  nn6   nn7   vss rppd w=1u l=3.62u
+xr2n8  nn7   nn8   vss rppd w=1u l=3.62u
+xr2n9  nn8   nn9   vss rppd w=1u l=3.62u
+xr2n10 nn9   fbn   vss rppd w=1u l=3.62u
+
+* Short drivers
+* minimum-length inverters: a long sg13_lv NMOS has a low threshold and leaks at ff_hot
+xinvan shb   short_en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xinvap shb   short_en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+xinvbn sh    shb      vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xinvbp sh    shb      vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+
+* Output shorts
+* deliberately weak, 5.6 to 10.4 kOhm at vcm over the corners, so the live loop can
+* drive its full output against them before release; the NMOS carries most of it
+xswpn  outp  sh       vcm vss sg13_lv_nmos w=0.45u l=0.5u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xswpp  outp  shb      vcm vdd sg13_lv_pmos w=0.45u l=0.5u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xswnn  outn  sh       vcm vss sg13_lv_nmos w=0.45u l=0.5u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xswnp  outn  shb      vcm vdd sg13_lv_pmos w=0.45u l=0.5u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+
+* Wire estimates, plain capacitors until the block is drawn
+cwmid  mid   vss 2f
+cwsh   sh    vss 3f
+cwshb  shb   vss 3f
+.ends meeda_gain
