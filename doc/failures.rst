@@ -1,0 +1,103 @@
+Design failures
+===============
+
+Each entry is something that did not work on the way, why, and what was
+changed. They are kept so that the same slip is not made twice.
+
+Wide single fingers lose current
+--------------------------------
+
+A PMOS drawn as one finger of w=100u carried 0.67 uA where ten fingers of
+w=10u carried 2.2 uA at the same bias. The model's width binning does not
+extend that far. Every finger is now 10 um wide or less, with ng for the
+rest.
+
+Stacked diodes left no room for vbpc
+------------------------------------
+
+Two stacked PMOS diodes above a cascoded NMOS mirror need more than 1.08 V at
+ss_cold, and the op bench showed a margin of -164 mV. vbpc is now one
+strong-inversion diode, and a short series switch takes the place of the
+cascode so that the path is still blocked in power-down.
+
+Static common-mode error of 43 mV
+---------------------------------
+
+The degenerated CMFB has only 60 to 90 uS of DC transconductance, so a sink
+imbalance of 1 to 3 uA showed directly as output common-mode error at tt.
+A cascode replica in the vbnc stack now sets the sinks 20 mV below vbn, and
+the cmc diode was made 3 % narrower to centre the loop. The error fell to
+7 to 9 mV at every corner.
+
+vbnc cascode out of saturation at ss_cold
+-----------------------------------------
+
+The vbnc stack stands about 0.78 V high at ss_cold, and its PMOS cascode had
+-38 mV of margin. That branch now has no PMOS cascode.
+
+Sinks near triode at ff_hot
+---------------------------
+
+With a 6 um stage-2 NMOS the stage-1 outputs sat at 0.425 V at ff_hot, 5 mV
+from the sinks' saturation edge. Stage 2 went to 4 um, which raises its gate
+voltage, and the summing nodes were moved up toward vbn. The sinks now have
+55 mV of margin there.
+
+PMOS cascode near triode at ss_hot
+----------------------------------
+
+The stage-1 PMOS cascode had 17 mV of margin at ss_hot. Narrowing the vbpc
+diode made it worse (-24 mV). Widening the diode to 6.5 um gave 63 mV, with
+68 mV or more on the top sources.
+
+Input-pair noise above the budget
+---------------------------------
+
+At l=0.5u the kit's model gives the input devices about 1.8 times 4kT gm of
+thermal noise, against the 2/3 the budget assumed. The pairs moved to l=1u
+at four times the area (1.4 times 4kT gm), which took the ss_hot noise from
+19.6 to 18.1 nV/rtHz.
+
+Small-signal benches miss a reversed loop
+-----------------------------------------
+
+With pair B's drains crossed the differential loop is positive, yet the ac
+bench still reported 11 V/V and 2.6 MHz. The operating point settles on the
+unstable balance, and an ac analysis around it shows the same magnitude of
+gain. Only a transient shows the latch (THD of 33 % at tt), so the planted
+fault for this slip is aimed at the thd row.
+
+Transient stopped at clock edges
+--------------------------------
+
+With a step limit of 1 or 2 ns the whole-circuit transients stopped with
+"timestep too small" at a clock edge once the amplifier ran, and the node
+named in the error changed with every small edit. A sine-derived clock, the
+KLU solver, a 1 TOhm shunt on every node and a larger iteration limit did not
+cure it reliably. A 0.25 ns step limit with the default solver did, at the
+price of about ten minutes a corner for the wake-up and power-down benches.
+
+A cut-short transient printed a zero
+------------------------------------
+
+After an aborted run the power-down deck printed ``i_pd_ua = 0``, which would
+have read as a pass. Both whole-circuit decks now check the last time point
+and that each figure is above zero, and quit with an error otherwise.
+
+Power-down budget left out the sequencer's leakage
+--------------------------------------------------
+
+The plan gave the synchroniser and clock gate 0.4 uA at ff_hot. The
+synthesised sequencer draws 0.68 uA there with the clock running, because the
+leakage of its other 26 cells (0.26 uA) was not in the budget. The total of
+0.77 uA still meets the limit, but with little margin (see the next entry).
+
+Power-down current depends on the clock edge rate
+-------------------------------------------------
+
+With the clock squared up from a sine (about 0.5 ns edges at clk) the
+power-down current at ff_hot was 1.002 uA, against 0.771 uA with a pulse
+source through the same inverter pair. The difference is short-circuit current
+in the clocked synchroniser flops and the clock gate. The bench keeps the
+pulse source, and the sensitivity is listed as open. Gating the synchroniser's
+clock with en as well would remove it.
