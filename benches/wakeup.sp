@@ -36,7 +36,7 @@ cloadp outp 0 1.2p
 cloadn outn 0 1.2p
 
 .control
-save v(outp) v(outn) v(inp) v(inn) v(en) v(ready) v(vdd) i(vdd) i(vvcm)
+save v(outp) v(outn) v(inp) v(inn) v(en) v(bias_en) v(cmfb_en) v(short_en) v(ready) v(vdd) i(vdd) i(vvcm)
 
 * The step is held to 0.25 ns. With 1 or 2 ns, Newton diverged at some clock
 * edges once the amplifier ran (node voltages beyond 1e10 V, then timestep too
@@ -49,7 +49,7 @@ if last < 6u - 1n
   echo "error: transient stopped at $&last s"
   quit 1
 end
-write wakeup.raw v(outp) v(outn) v(inp) v(inn) v(en)
+write wakeup.raw v(outp) v(outn) v(inp) v(inn) v(en) v(bias_en) v(cmfb_en) v(short_en) v(ready)
 
 * active power over the last microsecond, vdd alone
 meas tran idd_active avg i(vdd) from=5u to=6u
@@ -67,14 +67,21 @@ meas tran ivcm_peak max ivcm from=565n to=6u
 let i_vcm_peak_ua = ivcm_peak*1e6
 echo "i_vcm_peak_ua = $&i_vcm_peak_ua"
 
-* rough settling check, last time the output is off its final value by 1 %
-let vod = v(outp) - v(outn)
-meas tran vod_final avg vod from=5.5u to=6u
-let off = abs(vod - vod_final) gt 0.01*abs(vod_final)
-let settle_check_us = (vecmax(time*off) - 565.5n)*1e6
-echo "settle_check_us = $&settle_check_us"
-let high = v(ready) gt 0.5*vdd_active
-let ready_check_us = (vecmin(time*high + 1 - high) - 565.5n)*1e6
-echo "ready_check_us = $&ready_check_us"
+* wake-up order, each control line's first change after the enable edge
+let half = 0.5*vdd_active
+let en_high = v(en) gt half
+let t_en = vecmin(time*en_high + 1 - en_high)
+let bias_high = v(bias_en) gt half
+let cmfb_high = v(cmfb_en) gt half
+let short_low = (v(short_en) lt half)*(time gt t_en)
+let ready_high = v(ready) gt half
+let bias_release_ns = (vecmin(time*bias_high + 1 - bias_high) - t_en)*1e9
+let cmfb_release_ns = (vecmin(time*cmfb_high + 1 - cmfb_high) - t_en)*1e9
+let short_release_ns = (vecmin(time*short_low + 1 - short_low) - t_en)*1e9
+let ready_ns = (vecmin(time*ready_high + 1 - ready_high) - t_en)*1e9
+echo "bias_release_ns = $&bias_release_ns"
+echo "cmfb_release_ns = $&cmfb_release_ns"
+echo "short_release_ns = $&short_release_ns"
+echo "ready_ns = $&ready_ns"
 .endc
 .end

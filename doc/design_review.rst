@@ -74,7 +74,9 @@ before the first netlist, and no limit was eased.
      - serious
      - Weak shorts of 3 to 20 kOhm, so the amplifier reaches its output
        behind them and the release is a small step.
-     - wakeup bench, row wakeup, peak vcm current printed
+     - wakeup bench, row wakeup, peak vcm current printed. The first cut
+       meets the row, but its bias settles too slowly for the output to build
+       up behind the shorts, so this finding is still open in the pending list
    * - R8
      - The noise budget left out most of the sinks. The thermal noise at
        ss_hot is about 15.3 nV/rtHz, 17.9 in all.
