@@ -45,8 +45,8 @@ and ff_hot (1.32 V, 85 C), with the slow and fast resistor and capacitor corners
 
 Every figure below comes from the schematic (hand-written netlists with
 estimated wire loads, the sequencer as synthesised kit cells), in the sign-off
-run `signoff run signoff/meeda.toml` of commit 8691b27 made by `bash .ci/run`
-in a fresh clone. Typ is the tt corner, and min and max span the four corners.
+run `signoff run signoff/meeda.toml` made by `bash .ci/run` in a fresh clone
+of commit 8691b27, and again of 2eceec2 with the same figures. Typ is the tt corner, and min and max span the four corners.
 Offset, CMRR and PSRR come from the mismatch samples at tt.
 
 | Parameter | Bench | Min | Typ | Max | Unit | Specification |
@@ -133,8 +133,8 @@ code and then `signoff run signoff/meeda.toml`. `bash .ci/run` installs what is
 missing and runs `make test`. One bench at one corner runs with
 `signoff sim signoff/meeda.toml BENCH --corner tt`.
 
-The whole of `bash .ci/run` took 11 minutes of wall time on 8 cores (56 CPU
-minutes) for commit 8691b27. The wake-up and power-down benches take about
+The whole of `bash .ci/run` took 11 to 12 minutes of wall time on 8 cores
+(56 to 60 CPU minutes) for commits 8691b27 and 2eceec2. The wake-up and power-down benches take about
 ten minutes a corner each, because their transient steps are held to 0.25 ns.
 
 ## Layout of the repository
