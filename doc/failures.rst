@@ -3,12 +3,15 @@ Design failures
 
 Each entry is something that did not work on the way, why, and what was
 changed. They are kept so that the same slip is not made twice.
+The figures come from single-bench runs of the schematic
+(``signoff sim signoff/meeda.toml BENCH --corner CORNER``) at the corner named,
+unless an entry names a scratch deck outside the project.
 
 Wide single fingers lose current
 --------------------------------
 
-A PMOS drawn as one finger of w=100u carried 0.67 uA where ten fingers of
-w=10u carried 2.2 uA at the same bias. The model's width binning does not
+In a scratch deck at tt, a PMOS drawn as one finger of w=100u carried
+0.67 uA where ten fingers of w=10u carried 2.2 uA at the same bias. The model's width binning does not
 extend that far. Every finger is now 10 um wide or less, with ng for the
 rest.
 
@@ -24,7 +27,8 @@ Static common-mode error of 43 mV
 ---------------------------------
 
 The degenerated CMFB has only 60 to 90 uS of DC transconductance, so a sink
-imbalance of 1 to 3 uA showed directly as output common-mode error at tt.
+imbalance of 1 to 3 uA showed directly as output common-mode error in the
+startup bench at tt.
 A cascode replica in the vbnc stack now sets the sinks 20 mV below vbn, and
 the cmc diode was made 3 % narrower to centre the loop. The error fell to
 7 to 9 mV at every corner.
@@ -87,10 +91,11 @@ and that each figure is above zero, and quit with an error otherwise.
 Power-down budget left out the sequencer's leakage
 --------------------------------------------------
 
-The plan gave the synchroniser and clock gate 0.4 uA at ff_hot. The
-synthesised sequencer draws 0.68 uA there with the clock running, because the
-leakage of its other 26 cells (0.26 uA) was not in the budget. The total of
-0.77 uA still meets the limit, but with little margin (see the next entry).
+The plan gave the synchroniser and clock gate 0.4 uA at ff_hot. In a scratch
+deck of the sequencer alone, the synthesised cells draw 0.68 uA there with
+the clock running, because the
+leakage of its other 26 cells (0.26 uA) was not in the budget. The pdown bench's
+total of 0.77 uA still meets the limit, but with little margin (see the next entry).
 
 Power-down current depends on the clock edge rate
 -------------------------------------------------
