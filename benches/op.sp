@@ -50,7 +50,6 @@ foreach dev xcore.xfdda.xmsk1a xcore.xfdda.xmsk2a xcore.xfdda.xmsk1b xcore.xfdda
   end
 end
 let supply_ua = -1e6 * i(vdd)
-let worst_mv = 1000 * worst
 echo "supply_ua = $&supply_ua"
 echo "margin_min_mv = $&worst"
 .endc
