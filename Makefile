@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/meeda.toml
 CORNER ?= tt
 
-.PHONY: all wakeup build tables seq sizing pytest signoff test clean
+.PHONY: all wakeup build tables seq layout sizing pytest signoff test clean
 
 all: wakeup
 
@@ -12,13 +12,19 @@ all: wakeup
 wakeup: seq
 	signoff sim $(CONFIG) wakeup --corner $(CORNER)
 
-build: tables seq
+build: tables seq layout
 
 tables:
 	$(PYTHON) sizing/gmid_sweep.py --out build/tables
 
 seq:
 	$(PYTHON) scripts/build_seq.py
+
+# meeda_core drawn, and the schematic that LVS compares it with
+layout:
+	$(PYTHON) layout/draw_core.py --out build/gds/meeda_core.gds
+	mkdir -p build/schematic
+	cat circuits/meeda_core.sp circuits/meeda_fdda.sp circuits/meeda_cmfb.sp > build/schematic/meeda_core.sp
 
 sizing:
 	$(PYTHON) sizing/size_devices.py
@@ -31,6 +37,7 @@ signoff: build
 
 test: build pytest
 	signoff run $(CONFIG)
+	signoff run signoff/meeda_core.toml
 
 clean:
 	rm -rf build

@@ -1,6 +1,8 @@
 * Meeda closed-loop bandwidth, gain 11 V/V into 1 pF
 .include $ROOT/circuits/meeda.sp
 .include $ROOT/circuits/meeda_core.sp
+.include $ROOT/circuits/meeda_bias.sp
+.include $ROOT/circuits/meeda_gain.sp
 
 * supplies and bench references
 vdd vdd 0 {vdd}

@@ -43,12 +43,4 @@ xmrd2 d2 d2 vss vss sg13_lv_nmos w=3.5u l=2u ng=1 as=1.19p ad=1.19p ps=7.68u pd=
 xmtie cmc dis vbn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Wire estimates, plain capacitors until the block is drawn
-cwsense sense vss 5f
-cws1 s1 vss 5f
-cws2 s2 vss 5f
-cwd1 d1 vss 5f
-cwd2 d2 vss 5f
-cwcmc cmc vss 20f
-cwdis dis vss 3f
-cwen en vss 3f
 .ends meeda_cmfb

@@ -120,15 +120,4 @@ xmclp y1 off vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 xmcln y2 off vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Wire estimates, plain capacitors until the block is drawn
-cwsa sa vss 20f
-cwsb sb vss 20f
-cwx1 x1 vss 15f
-cwx2 x2 vss 15f
-cwy1 y1 vss 10f
-cwy2 y2 vss 10f
-cwt1 t1 vss 5f
-cwt2 t2 vss 5f
-cwzp zp vss 5f
-cwzn zn vss 5f
-cwoff off vss 3f
 .ends meeda_fdda

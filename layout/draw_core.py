@@ -1,0 +1,539 @@
+#!/usr/bin/env python3
+"""Draw meeda_core as a common-centroid unit array and write build/gds/meeda_core.gds."""
+import argparse
+import os
+import re
+import sys
+import tempfile
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+GRID = 0.005
+
+# GDS layers of the kit
+ACTIV, GATPOLY, CONT, NWELL, PSD = (1, 0), (5, 0), (6, 0), (31, 0), (14, 0)
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
+LABEL = {level: (layer, 25) for level, (layer, _) in METAL.items()}
+
+SUPPLIES = ("vdd", "vss")
+PITCH = 0.6  # M2 track and M1 trunk pitch
+TRACK = 0.3  # M2 track and M1 trunk width
+RAIL = 1.0   # M3 supply rail width
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+# Netlists
+
+def read_subcircuits(*paths):
+    cells = {}
+    for path in paths:
+        lines = []
+        for raw in Path(path).read_text().splitlines():
+            raw = raw.split(";")[0].rstrip()
+            if raw.startswith("+") and lines:
+                lines[-1] += " " + raw[1:]
+            elif raw and not raw.startswith("*"):
+                lines.append(raw)
+        name = None
+        for line in lines:
+            words = line.split()
+            if words[0].lower() == ".subckt":
+                name = words[1]
+                cells[name] = {"ports": [word.lower() for word in words[2:]], "devices": []}
+            elif words[0].lower() == ".ends":
+                name = None
+            elif name and words[0][0].lower() == "x":
+                nodes = [word.lower() for word in words[1:] if "=" not in word]
+                params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+                cells[name]["devices"].append({"name": words[0].lower(), "nodes": nodes[:-1],
+                                               "model": nodes[-1], "params": params})
+    return cells
+
+
+def flatten(cells, top):
+    """Devices of top's subcircuits, nets named as in top; inner nets get their instance's prefix."""
+    devices = {}
+    for instance in cells[top]["devices"]:
+        child = cells[instance["model"]]
+        mapping = dict(zip(child["ports"], instance["nodes"]))
+        for device in child["devices"]:
+            nodes = [mapping.get(node, f"{instance['name']}_{node}") for node in device["nodes"]]
+            devices[f"{instance['name']}/{device['name']}"] = dict(device, nodes=nodes)
+    return devices
+
+
+def microns(text):
+    return float(text.lower().rstrip("u"))
+
+
+# Kit devices
+
+class Kit:
+    """Generates the kit's PCells one at a time through KLayout and hands them to gdstk."""
+
+    def __init__(self):
+        kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
+        sys.path[:0] = [kit, os.path.join(kit, "pycell4klayout-api", "source", "python")]
+        import klayout.db
+        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+        self.db = klayout.db
+        self.layout = klayout.db.Layout()
+        self.made = {}
+
+    def cell(self, kind, **params):
+        key = (kind, tuple(sorted(params.items())))
+        if key not in self.made:
+            self.made[key] = (f"{kind}_{len(self.made)}", self.layout.create_cell(kind, "SG13_dev", params))
+        return self.made[key][0]
+
+    def export(self, library):
+        """Static copies of the generated cells, under names of our own."""
+        plain = self.db.Layout()
+        plain.dbu = self.layout.dbu
+        for name, cell in self.made.values():
+            plain.create_cell(name).copy_tree(cell)
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "pcells.gds")
+            plain.write(path)
+            cells = gdstk.read_gds(path, unit=1e-6).cells
+        for cell in cells:
+            if cell.name in {name for name, _ in self.made.values()}:
+                library.add(cell.flatten())
+
+
+class Element:
+    """A placed device: its cell, x extent from 0 to width, and pins at its bottom and top edges."""
+
+    def __init__(self, name, cell, width, bottom, top, low, high, floor, ceiling, well=None, kind="N"):
+        self.name, self.cell, self.width = name, cell, width
+        self.bottom, self.top = bottom, top      # [(x, net)]
+        self.low, self.high = low, high          # where the pins' stubs start
+        self.floor, self.ceiling = floor, ceiling
+        self.well, self.kind = well, kind
+        self.shapes = []                     # (layer, x0, y0, x1, y1) in element coordinates
+        self.x = self.y = 0.0
+
+
+def mos(kit, name, nodes, params):
+    drain, gate, source, bulk = nodes
+    w, l, ng = microns(params["w"]), microns(params["l"]), int(params.get("ng", 1))
+    model = "pmos" if "pmos" in params.get("model", "") else "nmos"
+    cell = kit.cell(model, w=f"{w:g}u", l=f"{l:g}u", ng=str(ng))
+    height = snap(w / ng)
+    pitch = l + 0.38
+    strips = [snap(i * pitch + 0.15) for i in range(ng + 1)]
+    gates = [snap(0.34 + i * pitch + l / 2) for i in range(ng)]
+    bottom = [(x, source if i % 2 == 0 else drain) for i, x in enumerate(strips)]
+    element = Element(name, cell, snap(ng * pitch + 0.3), bottom, [], 0.1, snap(height + 0.4), -0.18, snap(height + 0.58),
+                      bulk if model == "pmos" else None, "P" if model == "pmos" else "N")
+
+    # gate bar above the channel, contacted over every finger
+    bar_left = min(0.34, gates[0] - 0.15)
+    bar_right = max(0.34 + (ng - 1) * pitch + l, gates[-1] + 0.15)
+    element.shapes.append((GATPOLY, bar_left, height + 0.18, bar_right, height + 0.58))
+    for x in gates:
+        element.shapes.append((CONT, x - 0.08, height + 0.30, x + 0.08, height + 0.46))
+    element.shapes.append((METAL[1], gates[0] - 0.15, height + 0.28, gates[-1] + 0.15, height + 0.48))
+    element.top = [(gates[len(gates) // 2], gate)]
+    return element
+
+
+def resistor(kit, name, nodes, params):
+    w, l = microns(params["w"]), microns(params["l"])
+    cell = kit.cell(params["model"], w=f"{w:g}u", l=f"{l:g}u")
+    return Element(name, cell, w, [(snap(w / 2), nodes[0])], [(snap(w / 2), nodes[1])], -0.3, snap(l + 0.3),
+                   -0.61, snap(l + 0.61), kind="R")
+
+
+def capacitor(kit, name, nodes, params):
+    """cmim with both plates brought down below it, the top plate first in the netlist."""
+    w, l = microns(params["w"]), microns(params["l"])
+    cell = kit.cell("cmim", w=f"{w:g}u", l=f"{l:g}u")
+    top_x, plate_x = snap(w - 1.6), snap(0.9)
+    element = Element(name, cell, w, [(plate_x, nodes[1]), (top_x, nodes[0])], [], -2.2, 0.0, -2.9, snap(l + 0.6),
+                      kind="C")
+    element.shapes += [(METAL[5], plate_x - 0.6, -2.8, plate_x + 0.6, 0.0),
+                       (METAL[6], top_x - 1.0, -2.9, top_x + 1.0, 0.5),
+                       (METAL[5], top_x - 0.6, -2.8, top_x + 0.6, -1.6),
+                       (VIA[5], top_x - 0.21, -2.41, top_x + 0.21, -1.99)]
+    for x in (plate_x, top_x):
+        element.shapes += stack(x, -2.2, 1, 5)
+    return element
+
+
+def dummy(kit, like, index):
+    """A copy of a unit with every terminal on its supply, which LVS drops."""
+    supply = "vdd" if like.kind == "P" else "vss"
+    element = mos(kit, f"dummy{index}", [supply] * 4, like.params)
+    element.params = like.params
+    return element
+
+
+def stack(x, y, low, high):
+    """Vias and landing pads from metal low to metal high at one point."""
+    shapes = []
+    for level in range(low, high):
+        shapes.append((VIA[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095))
+        if level + 1 < high or level + 1 > 2:
+            shapes.append((METAL[level + 1], x - 0.2, y - 0.2, x + 0.2, y + 0.2))
+    if low == 1:
+        shapes.append((METAL[1], x - 0.105, y - 0.145, x + 0.105, y + 0.145))
+    return shapes
+
+
+def make(kit, devices, name):
+    device = devices[name]
+    model = device["model"]
+    if model.startswith("sg13_lv"):
+        element = mos(kit, name, device["nodes"], dict(device["params"], model=model))
+    elif model in ("rppd", "rhigh"):
+        element = resistor(kit, name, device["nodes"], dict(device["params"], model=model))
+    elif model == "cap_cmim":
+        element = capacitor(kit, name, device["nodes"], device["params"])
+    else:
+        raise SystemExit(f"{name}: no drawing for model {model}")
+    element.params = dict(device["params"], model=model)
+    return element
+
+
+# Arrangement of the groups, top row first
+
+def units(devices, pattern):
+    return [name for name in devices if re.fullmatch(pattern, name)]
+
+
+def mirrored(left, right):
+    return left + right[::-1]
+
+
+def interleave(*groups):
+    out = []
+    for index in range(max(len(group) for group in groups)):
+        out += [group[index] for group in groups if index < len(group)]
+    return out
+
+
+def halves(names):
+    return names[:len(names) // 2], names[len(names) // 2:]
+
+
+def arrangement(devices):
+    """Rows as (kind, names, dummies at the ends); 'split' rows are cut into two rows if too wide."""
+    pick = lambda pattern: units(devices, pattern)
+    rows = []
+
+    # Miller capacitors and sense bypasses, away from the pairs
+    rows.append(("C", mirrored(pick(r"xfdda/xccp\d") + pick(r"xcmfb/xcsp"), pick(r"xfdda/xccn\d") + pick(r"xcmfb/xcsn")), False))
+
+    # nulling and sense resistors, degeneration in the middle
+    left = pick(r"xfdda/xrzp\d") + pick(r"xcmfb/xrsp")
+    right = pick(r"xfdda/xrzn\d") + pick(r"xcmfb/xrsn")
+    rows.append(("R", left + pick(r"xcmfb/xrdeg") + right[::-1], False))
+
+    # stage-2 loads, top sources and PMOS cascodes
+    rows.append(("P", mirrored(pick(r"xfdda/xmlp\d") + pick(r"xfdda/xmtop1") + pick(r"xfdda/xmpc1"),
+                               pick(r"xfdda/xmln\d") + pick(r"xfdda/xmtop2") + pick(r"xfdda/xmpc2")), False))
+
+    # tails side by side, A and B alternating, the CMFB tails in the middle
+    tails = interleave(pick(r"xfdda/xmta\d+"), pick(r"xfdda/xmtb\d+"))
+    first, second = halves(tails)
+    cmfb_tails = pick(r"xcmfb/xmt\d")
+    for index, half in enumerate((first, second[::-1])):
+        middle = len(half) // 2
+        rows.append(("P", half[:middle] + cmfb_tails[index::2] + half[middle:], False))
+
+    # pairs A and B in one 2-D common centroid
+    sides = {key: pick(pattern) for key, pattern in
+             (("a1", r"xfdda/xma1\w"), ("a2", r"xfdda/xma2\w"), ("b1", r"xfdda/xmb1\w"), ("b2", r"xfdda/xmb2\w"))}
+    per_row = len(sides["a1"]) // 4
+    for order in (("a1", "b1", "a2", "b2"), ("a2", "b2", "a1", "b1")):
+        left, right = [], []
+        for _ in range(per_row):
+            for key in order:
+                left.append(sides[key].pop(0))
+            for key in order:
+                right.append(sides[key].pop(0))
+        rows.append(("P", mirrored(left, right), True))
+
+    # catch devices, CMFB pair and the PMOS halves of the control buffers
+    rows.append(("P", pick(r"xfdda/xinvp") + mirrored(pick(r"xfdda/xmcatch1") + pick(r"xcmfb/xmc1"),
+                                                      pick(r"xfdda/xmcatch2") + pick(r"xcmfb/xmc2"))
+                 + pick(r"xcmfb/xinv\wp"), False))
+
+    # folding sinks, the two sides interdigitated
+    rows.append(("N", pick(r"xfdda/xmsk\d\w"), True))
+    cmc = pick(r"xfdda/xmskc\d\w")
+    first, second = halves(cmc)
+    rows.append(("N", first + pick(r"xcmfb/xmcd\d") + pick(r"xcmfb/xmrd\d") + second, True))
+
+    # cascodes, stage 2, clamps and the NMOS halves of the control buffers
+    rows.append(("N", pick(r"xfdda/xinvn") + mirrored(pick(r"xfdda/xmnc1") + pick(r"xfdda/xm2p") + pick(r"xfdda/xmclp"),
+                                                      pick(r"xfdda/xmnc2") + pick(r"xfdda/xm2n") + pick(r"xfdda/xmcln"))
+                 + pick(r"xcmfb/xinv\wn") + pick(r"xcmfb/xmsd") + pick(r"xcmfb/xmtie"), False))
+    return rows
+
+
+# Placement and wiring
+
+GAPS = {"P": 0.8, "N": 0.8, "R": 1.5, "C": 3.0}
+WELL_GAP = 2.8  # n-wells on different nets, 1.8 um apart
+
+
+class Drawing:
+    def __init__(self, cell):
+        self.cell = cell
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=layer[0], datatype=layer[1]))
+
+    def shapes(self, shapes, dx=0.0, dy=0.0):
+        for layer, x0, y0, x1, y1 in shapes:
+            self.box(layer, x0 + dx, y0 + dy, x1 + dx, y1 + dy)
+
+    def stub(self, x, y0, y1):
+        self.box(METAL[1], x - 0.08, min(y0, y1), x + 0.08, max(y0, y1))
+
+    def via1(self, x, y):
+        self.shapes(stack(x, y, 1, 2))
+
+    def place(self, name, x, y):
+        self.cell.add(gdstk.Reference(name, (snap(x), snap(y))))
+
+
+class Row:
+    def __init__(self, kit, devices, kind, names, dummies):
+        self.kind = kind
+        self.elements = [make(kit, devices, name) for name in names]
+        if dummies:
+            self.elements = [dummy(kit, self.elements[0], 0)] + self.elements + [dummy(kit, self.elements[-1], 1)]
+
+        # x placement, centred on the centre line; wells group neighbours on one net
+        x = 0.0
+        self.groups = []
+        for index, element in enumerate(self.elements):
+            if index:
+                before = self.elements[index - 1]
+                x += WELL_GAP if kind == "P" and before.well != element.well else GAPS[kind]
+            element.x = snap(x)
+            x += element.width
+            if kind == "P" and self.groups and self.groups[-1][2] == element.well and index and \
+                    self.elements[index - 1].well == element.well:
+                self.groups[-1][1] = element.x + element.width
+            elif kind == "P":
+                self.groups.append([element.x, element.x + element.width, element.well])
+        shift = snap(-x / 2)
+        for element in self.elements:
+            element.x = snap(element.x + shift)
+        for group in self.groups:
+            group[0], group[1] = snap(group[0] + shift), snap(group[1] + shift)
+        self.left, self.right = self.elements[0].x, self.elements[-1].x + self.elements[-1].width
+
+        # tracks: signals on M2, supplies on an M3 rail
+        def ordered(nets):
+            return list(dict.fromkeys(net for net in nets if net not in SUPPLIES))
+        self.bottom_nets = ordered(net for element in self.elements for _, net in element.bottom)
+        self.top_nets = ordered(net for element in self.elements for _, net in element.top)
+        bulks = ordered(group[2] for group in self.groups)
+        self.top_nets = [net for net in self.top_nets if net not in bulks] + bulks
+        self.bottom_rail = any(net in SUPPLIES for element in self.elements for _, net in element.bottom)
+        self.tapped = kind != "C"
+
+        floor = min(element.floor for element in self.elements)
+        ceiling = max(element.ceiling for element in self.elements)
+        self.bottom_y = [snap(floor - 0.55 - k * PITCH) for k in range(len(self.bottom_nets))]
+        lowest = self.bottom_y[-1] if self.bottom_y else floor - 0.4
+        self.rail_y = snap(lowest - 1.15)
+        self.top_y = [snap(ceiling + 0.55 + k * PITCH) for k in range(len(self.top_nets))]
+        highest = self.top_y[-1] if self.top_y else ceiling
+        self.tap_y = snap(highest + 0.65)
+        self.depth = snap(-(self.rail_y - RAIL / 2) if self.bottom_rail else -(lowest - 0.3))
+        self.height = snap(self.tap_y + 1.0 + 0.3 if self.tapped else highest + 0.3)
+
+    def bands(self):
+        return [("bottom", net) for net in self.bottom_nets] + [("top", net) for net in self.top_nets]
+
+
+def build(rows, kit, ports, top):
+    drawing = Drawing(top)
+
+    # rows stacked upwards from the last
+    y = 0.0
+    for row in reversed(rows):
+        row.y = snap(y + row.depth)
+        y = row.y + row.height + 1.0
+    core_top = y - 1.0
+
+    # channel of M1 trunks left of the rows, for every port and every net met in two bands or more
+    seen = {}
+    for row in rows:
+        for band in row.bands():
+            seen.setdefault(band[1], set()).add((id(row), band[0]))
+    trunk_nets = [net for net, bands in seen.items() if len(bands) > 1 or net in ports]
+    left = min(row.left for row in rows) - 1.5
+    trunk_x = {net: snap(left - 0.5 - k * PITCH) for k, net in enumerate(trunk_nets)}
+    channel_left = snap(left - 0.5 - len(trunk_nets) * PITCH - 0.5)
+    right = max(row.right for row in rows) + 1.0
+    spans = {}
+
+    for row in rows:
+        oy = row.y
+        for element in row.elements:
+            drawing.place(element.cell, element.x, oy)
+            drawing.shapes(element.shapes, element.x, oy)
+
+        tracks = {("bottom", net): row.bottom_y[k] + oy for k, net in enumerate(row.bottom_nets)}
+        tracks |= {("top", net): row.top_y[k] + oy for k, net in enumerate(row.top_nets)}
+        reach = {key: [] for key in tracks}
+        tap_y = oy + row.tap_y
+
+        # pins down to the bottom tracks or the rail, up to the top tracks or the tap
+        for element in row.elements:
+            for px, net in element.bottom:
+                x, start = element.x + px, oy + element.low
+                if net in SUPPLIES:
+                    end = oy + row.rail_y
+                    drawing.stub(x, start, end)
+                    drawing.shapes(stack(x, end, 1, 3))
+                else:
+                    end = tracks[("bottom", net)]
+                    drawing.stub(x, start, end)
+                    drawing.via1(x, end)
+                    reach[("bottom", net)].append(x)
+            for px, net in element.top:
+                x, start = element.x + px, oy + element.high
+                if net in SUPPLIES:
+                    drawing.stub(x, start, tap_y + 0.5)
+                else:
+                    end = tracks[("top", net)]
+                    drawing.stub(x, start, end)
+                    drawing.via1(x, end)
+                    reach[("top", net)].append(x)
+
+        # taps: n-well strips per well group, one substrate strip across N and R rows
+        if row.kind == "P":
+            for x0, x1, net in row.groups:
+                drawing.place(kit.cell("ntap1", w=f"{x1 - x0:.3f}u", l="1u"), x0, tap_y)
+                drawing.box(NWELL, x0 - 0.31, oy - 0.31, x1 + 0.31, tap_y + 1.24)
+                if net in SUPPLIES:
+                    for x in frange(x0 + 0.6, x1 - 0.6, 2.0):
+                        drawing.shapes(stack(x, tap_y + 0.5, 1, 3))
+                else:
+                    x = x0 + 0.5
+                    drawing.stub(x, tap_y + 0.2, tracks[("top", net)])
+                    drawing.via1(x, tracks[("top", net)])
+                    reach[("top", net)].append(x)
+        elif row.tapped:
+            drawing.place(kit.cell("ptap1", w=f"{row.right - row.left:.3f}u", l="1u"), row.left, tap_y)
+            for x in frange(row.left + 0.6, row.right - 0.6, 2.0):
+                drawing.shapes(stack(x, tap_y + 0.5, 1, 3))
+
+        # supply rails on M3 out to the straps
+        supply = "vdd" if row.kind == "P" else "vss"
+        if row.tapped:
+            drawing.box(METAL[3], channel_left, tap_y, right, tap_y + RAIL)
+            spans.setdefault(supply, []).append(tap_y + RAIL / 2)
+        if row.bottom_rail:
+            y0 = oy + row.rail_y
+            drawing.box(METAL[3], channel_left, y0 - RAIL / 2, right, y0 + RAIL / 2)
+            spans.setdefault(supply, []).append(y0)
+
+        # M2 tracks, out to their trunks
+        for key, y0 in tracks.items():
+            xs = reach[key] + ([trunk_x[key[1]]] if key[1] in trunk_x else [])
+            drawing.box(METAL[2], min(xs) - 0.2, y0 - TRACK / 2, max(xs) + 0.2, y0 + TRACK / 2)
+            if key[1] in trunk_x:
+                drawing.via1(trunk_x[key[1]], y0)
+            row.__dict__.setdefault("track_y", {})[key] = y0
+
+    # trunks
+    trunk_span = {}
+    for row in rows:
+        for (side, net), y0 in row.track_y.items():
+            if net in trunk_x:
+                trunk_span.setdefault(net, []).append(y0)
+    for net, ys in trunk_span.items():
+        x = trunk_x[net]
+        drawing.box(METAL[1], x - TRACK / 2, min(ys) - 0.2, x + TRACK / 2, max(ys) + 0.2)
+
+    # supply straps on M4 and M5 over the channel
+    bottom = min(row.y - row.depth for row in rows) - 1.0
+    straps = {"vdd": (channel_left + 0.5, channel_left + 3.5), "vss": (channel_left + 5.0, channel_left + 8.0)}
+    ring_left = min(channel_left, straps["vdd"][0]) - 2.0
+    ring = (ring_left, bottom - 2.0, right + 1.5, core_top + 2.0)
+    for net, (x0, x1) in straps.items():
+        drawing.box(METAL[4], x0, ring[1], x1, ring[3])
+        drawing.box(METAL[5], x0, ring[1], x1, ring[3])
+        for y0 in spans.get(net, []):
+            for x in frange(x0 + 0.4, x1 - 0.4, 0.6):
+                drawing.box(VIA[3], x - 0.095, y0 - 0.095, x + 0.095, y0 + 0.095)
+        for y0 in frange(ring[1] + 1.0, ring[3] - 1.0, 2.0):
+            for x in frange(x0 + 0.4, x1 - 0.4, 0.6):
+                drawing.box(VIA[4], x - 0.095, y0 - 0.095, x + 0.095, y0 + 0.095)
+        drawing.cell.add(gdstk.Label(net, (snap((x0 + x1) / 2), snap((ring[1] + ring[3]) / 2)),
+                                     layer=LABEL[4][0], texttype=LABEL[4][1]))
+
+    # substrate ring, strapped to vss where the strap crosses it
+    x0, y0, x1, y1 = ring
+    drawing.place(kit.cell("ptap1", w=f"{x1 - x0:.3f}u", l="1u"), x0, y0)
+    drawing.place(kit.cell("ptap1", w=f"{x1 - x0:.3f}u", l="1u"), x0, y1 - 1.0)
+    drawing.place(kit.cell("ptap1", w="1u", l=f"{y1 - y0 - 2.0:.3f}u"), x0, y0 + 1.0)
+    drawing.place(kit.cell("ptap1", w="1u", l=f"{y1 - y0 - 2.0:.3f}u"), x1 - 1.0, y0 + 1.0)
+    for a, b, c, d in ((x0, y0, x1, y0 + 1.0), (x0, y1 - 1.0, x1, y1), (x0, y0, x0 + 1.0, y1), (x1 - 1.0, y0, x1, y1)):
+        drawing.box(METAL[1], a + 0.1, b + 0.1, c - 0.1, d - 0.1)
+    sx0, sx1 = straps["vss"]
+    for yy in (y0 + 0.5, y1 - 0.5):
+        for x in frange(sx0 + 0.4, sx1 - 0.4, 1.0):
+            drawing.shapes(stack(x, yy, 1, 4))
+    return trunk_x, ring
+
+
+def frange(start, stop, step):
+    count = max(int((stop - start) / step + 1e-9), 0)
+    return [snap(start + (stop - start - count * step) / 2 + k * step) for k in range(count + 1)]
+
+
+def label_ports(top, rows, trunk_x, ports):
+    for net in ports:
+        if net in SUPPLIES:
+            continue
+        ys = [y for row in rows for (side, name), y in row.track_y.items() if name == net]
+        if not ys:
+            raise SystemExit(f"port {net} has no wire to label")
+        top.add(gdstk.Label(net, (trunk_x[net], snap(sum(ys) / len(ys))), layer=LABEL[1][0], texttype=LABEL[1][1]))
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default=str(ROOT / "build" / "gds" / "meeda_core.gds"))
+    args = parser.parse_args()
+
+    cells = read_subcircuits(*(ROOT / "circuits" / f"{name}.sp" for name in ("meeda_core", "meeda_fdda", "meeda_cmfb")))
+    devices = flatten(cells, "meeda_core")
+    kit = Kit()
+    rows = [Row(kit, devices, kind, names, dummies) for kind, names, dummies in arrangement(devices)]
+    placed = [element.name for row in rows for element in row.elements if not element.name.startswith("dummy")]
+    missing = set(devices) - set(placed)
+    if missing or len(placed) != len(set(placed)):
+        raise SystemExit(f"devices not placed exactly once: {sorted(missing)}")
+
+    library = gdstk.Library("meeda", unit=1e-6, precision=1e-9)
+    top = gdstk.Cell("meeda_core")
+    trunk_x, ring = build(rows, kit, cells["meeda_core"]["ports"], top)
+    label_ports(top, rows, trunk_x, cells["meeda_core"]["ports"])
+    kit.export(library)
+    library.add(top)
+
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(args.out)
+    width, height = ring[2] - ring[0], ring[3] - ring[1]
+    print(f"meeda_core: {len(placed)} devices, {width:.1f} x {height:.1f} um, {width * height / 1e6:.4f} mm2")
+
+
+if __name__ == "__main__":
+    main()
