@@ -19,6 +19,7 @@ VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
 LABEL = {level: (layer, 25) for level, (layer, _) in METAL.items()}
 
 SUPPLIES = ("vdd", "vss")
+DUMMY = "dummy of "
 PITCH = 0.6  # M2 track and M1 trunk pitch
 TRACK = 0.3  # M2 track and M1 trunk width
 RAIL = 1.0   # M3 supply rail width
@@ -208,6 +209,11 @@ def units(devices, pattern):
     return [name for name in devices if re.fullmatch(pattern, name)]
 
 
+def dummies(names):
+    """A shorted copy of the first and last unit at each end."""
+    return [DUMMY + names[0]] + names + [DUMMY + names[-1]]
+
+
 def mirrored(left, right):
     return left + right[::-1]
 
@@ -224,21 +230,22 @@ def halves(names):
 
 
 def arrangement(devices):
-    """Rows as (kind, names, dummies at the ends); 'split' rows are cut into two rows if too wide."""
+    """Rows as (kind, instance names), top row first."""
     pick = lambda pattern: units(devices, pattern)
     rows = []
 
-    # Miller capacitors and sense bypasses, away from the pairs
-    rows.append(("C", mirrored(pick(r"xfdda/xccp\d") + pick(r"xcmfb/xcsp"), pick(r"xfdda/xccn\d") + pick(r"xcmfb/xcsn")), False))
+    # Miller capacitors with their nulling resistors, sense network, all away from the pairs
+    rows.append(("C", pick(r"xfdda/xccp\d") + pick(r"xfdda/xrzp\d") + pick(r"xcmfb/xcsp") + pick(r"xcmfb/xrsp")
+                 + pick(r"xcmfb/xrdeg")
+                 + (pick(r"xfdda/xccn\d") + pick(r"xfdda/xrzn\d") + pick(r"xcmfb/xcsn") + pick(r"xcmfb/xrsn"))[::-1]))
 
-    # nulling and sense resistors, degeneration in the middle
-    left = pick(r"xfdda/xrzp\d") + pick(r"xcmfb/xrsp")
-    right = pick(r"xfdda/xrzn\d") + pick(r"xcmfb/xrsn")
-    rows.append(("R", left + pick(r"xcmfb/xrdeg") + right[::-1], False))
-
-    # stage-2 loads, top sources and PMOS cascodes
-    rows.append(("P", mirrored(pick(r"xfdda/xmlp\d") + pick(r"xfdda/xmtop1") + pick(r"xfdda/xmpc1"),
-                               pick(r"xfdda/xmln\d") + pick(r"xfdda/xmtop2") + pick(r"xfdda/xmpc2")), False))
+    # stage-2 loads, top sources, PMOS cascodes, catch devices and the CMFB pair
+    rows.append(("P", pick(r"xfdda/xinvp|xcmfb/xinvap")
+                 + mirrored(pick(r"xfdda/xmlp\d") + pick(r"xfdda/xmtop1") + pick(r"xfdda/xmpc1")
+                            + pick(r"xfdda/xmcatch1") + pick(r"xcmfb/xmc1"),
+                            pick(r"xfdda/xmln\d") + pick(r"xfdda/xmtop2") + pick(r"xfdda/xmpc2")
+                            + pick(r"xfdda/xmcatch2") + pick(r"xcmfb/xmc2"))
+                 + pick(r"xcmfb/xinvbp")))
 
     # tails side by side, A and B alternating, the CMFB tails in the middle
     tails = interleave(pick(r"xfdda/xmta\d+"), pick(r"xfdda/xmtb\d+"))
@@ -246,7 +253,7 @@ def arrangement(devices):
     cmfb_tails = pick(r"xcmfb/xmt\d")
     for index, half in enumerate((first, second[::-1])):
         middle = len(half) // 2
-        rows.append(("P", half[:middle] + cmfb_tails[index::2] + half[middle:], False))
+        rows.append(("P", half[:middle] + cmfb_tails[index::2] + half[middle:]))
 
     # pairs A and B in one 2-D common centroid
     sides = {key: pick(pattern) for key, pattern in
@@ -259,23 +266,18 @@ def arrangement(devices):
                 left.append(sides[key].pop(0))
             for key in order:
                 right.append(sides[key].pop(0))
-        rows.append(("P", mirrored(left, right), True))
-
-    # catch devices, CMFB pair and the PMOS halves of the control buffers
-    rows.append(("P", pick(r"xfdda/xinvp") + mirrored(pick(r"xfdda/xmcatch1") + pick(r"xcmfb/xmc1"),
-                                                      pick(r"xfdda/xmcatch2") + pick(r"xcmfb/xmc2"))
-                 + pick(r"xcmfb/xinv\wp"), False))
+        rows.append(("P", dummies(mirrored(left, right))))
 
     # folding sinks, the two sides interdigitated
-    rows.append(("N", pick(r"xfdda/xmsk\d\w"), True))
-    cmc = pick(r"xfdda/xmskc\d\w")
-    first, second = halves(cmc)
-    rows.append(("N", first + pick(r"xcmfb/xmcd\d") + pick(r"xcmfb/xmrd\d") + second, True))
-
-    # cascodes, stage 2, clamps and the NMOS halves of the control buffers
-    rows.append(("N", pick(r"xfdda/xinvn") + mirrored(pick(r"xfdda/xmnc1") + pick(r"xfdda/xm2p") + pick(r"xfdda/xmclp"),
-                                                      pick(r"xfdda/xmnc2") + pick(r"xfdda/xm2n") + pick(r"xfdda/xmcln"))
-                 + pick(r"xcmfb/xinv\wn") + pick(r"xcmfb/xmsd") + pick(r"xcmfb/xmtie"), False))
+    rows.append(("N", dummies(pick(r"xfdda/xmsk\d\w"))))
+    # cmc sinks with the CMFB diodes, then cascodes, stage 2 and clamps, mirrored; control devices at the ends
+    first, second = halves(pick(r"xfdda/xmskc\d\w"))
+    left = [DUMMY + first[0]] + first + pick(r"xcmfb/xmcd1|xcmfb/xmrd1") \
+        + pick(r"xfdda/xmnc1") + pick(r"xfdda/xm2p") + pick(r"xfdda/xmclp")
+    right = [DUMMY + second[-1]] + second[::-1] + pick(r"xcmfb/xmcd2|xcmfb/xmrd2") \
+        + pick(r"xfdda/xmnc2") + pick(r"xfdda/xm2n") + pick(r"xfdda/xmcln")
+    rows.append(("N", pick(r"xfdda/xinvn|xcmfb/xinvan") + mirrored(left, right)
+                 + pick(r"xcmfb/xinvbn|xcmfb/xmsd|xcmfb/xmtie")))
     return rows
 
 
@@ -307,11 +309,18 @@ class Drawing:
 
 
 class Row:
-    def __init__(self, kit, devices, kind, names, dummies):
+    dummies = []
+
+    def __init__(self, kit, devices, kind, names):
         self.kind = kind
-        self.elements = [make(kit, devices, name) for name in names]
-        if dummies:
-            self.elements = [dummy(kit, self.elements[0], 0)] + self.elements + [dummy(kit, self.elements[-1], 1)]
+        self.elements = []
+        for name in names:
+            if name.startswith(DUMMY):
+                unit = dummy(kit, make(kit, devices, name[len(DUMMY):]), len(Row.dummies))
+                Row.dummies.append(unit)
+            else:
+                unit = make(kit, devices, name)
+            self.elements.append(unit)
 
         # x placement, centred on the centre line; wells group neighbours on one net
         x = 0.0
@@ -485,7 +494,7 @@ def build(rows, kit, ports, top):
     drawing.place(kit.cell("ptap1", w="1u", l=f"{y1 - y0 - 2.0:.3f}u"), x0, y0 + 1.0)
     drawing.place(kit.cell("ptap1", w="1u", l=f"{y1 - y0 - 2.0:.3f}u"), x1 - 1.0, y0 + 1.0)
     for a, b, c, d in ((x0, y0, x1, y0 + 1.0), (x0, y1 - 1.0, x1, y1), (x0, y0, x0 + 1.0, y1), (x1 - 1.0, y0, x1, y1)):
-        drawing.box(METAL[1], a + 0.1, b + 0.1, c - 0.1, d - 0.1)
+        drawing.box(METAL[1], a + 0.03, b + 0.03, c - 0.03, d - 0.03)
     sx0, sx1 = straps["vss"]
     for yy in (y0 + 0.5, y1 - 0.5):
         for x in frange(sx0 + 0.4, sx1 - 0.4, 1.0):
@@ -516,7 +525,7 @@ def main():
     cells = read_subcircuits(*(ROOT / "circuits" / f"{name}.sp" for name in ("meeda_core", "meeda_fdda", "meeda_cmfb")))
     devices = flatten(cells, "meeda_core")
     kit = Kit()
-    rows = [Row(kit, devices, kind, names, dummies) for kind, names, dummies in arrangement(devices)]
+    rows = [Row(kit, devices, kind, names) for kind, names in arrangement(devices)]
     placed = [element.name for row in rows for element in row.elements if not element.name.startswith("dummy")]
     missing = set(devices) - set(placed)
     if missing or len(placed) != len(set(placed)):
