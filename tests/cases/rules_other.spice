@@ -1,0 +1,3 @@
+* another cell than the rules_*.gds cases hold
+.subckt other a b
+.ends other
