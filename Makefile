@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/meeda.toml
 CORNER ?= tt
 
-.PHONY: all wakeup build tables seq layout sizing pytest signoff test clean
+.PHONY: all wakeup build tables seq layout layout-picture sizing pytest signoff test clean
 
 all: wakeup
 
@@ -25,6 +25,10 @@ layout:
 	$(PYTHON) layout/draw_core.py --out build/gds/meeda_core.gds
 	mkdir -p build/schematic
 	cat circuits/meeda_core.sp circuits/meeda_fdda.sp circuits/meeda_cmfb.sp > build/schematic/meeda_core.sp
+
+# the picture in doc/, from the built layout
+layout-picture: layout
+	$(PYTHON) doc/plot_layout.py build/gds/meeda_core.gds doc/meeda_core_layout.png
 
 sizing:
 	$(PYTHON) sizing/size_devices.py
