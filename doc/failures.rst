@@ -106,3 +106,22 @@ source through the same inverter pair. The difference is short-circuit current
 in the clocked synchroniser flops and the clock gate. The bench keeps the
 pulse source, and the sensitivity is listed as open. Gating the synchroniser's
 clock with en as well would remove it.
+
+Port labels beside their wires
+------------------------------
+
+The first drawing of meeda_core left vcm, vbpc, vbnc and vbc unmatched in
+``signoff extract signoff/meeda_core.toml meeda_core``, because their labels
+sat left of the M2 tracks that carry them, on no metal. Every port now gets an
+M1 trunk in the channel, and its label is placed on that trunk.
+
+Substrate ring corners and the capacitor top-plate via
+------------------------------------------------------
+
+``signoff run signoff/meeda_core.toml --only drc`` then found pSD.b at the four
+corners of the substrate ring and TV1.d under each cmim's top-plate strap. The
+ring's side strips stood 0.3 um from the top and bottom strips, which left their
+pSD 0.24 um apart against 0.31 um, so they now abut. The TopMetal1 strap enclosed
+its TopVia1 by 0.39 um against 0.42 um and was lengthened by 0.1 um. The next
+run found M1.b notches where our own ring metal was drawn 0.1 um inside the
+PCells' metal, so it now covers the strips' metal whole.
