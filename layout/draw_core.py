@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Draw meeda_core as a common-centroid unit array and write build/gds/meeda_core.gds."""
 import argparse
+import math
 import os
 import re
 import sys
@@ -23,6 +24,9 @@ DUMMY = "dummy of "
 PITCH = 0.6  # M2 track and M1 trunk pitch
 TRACK = 0.3  # M2 track and M1 trunk width
 RAIL = 1.0   # M3 supply rail width
+ROW_LIMIT = 150.0
+GAPS = {"P": 0.8, "N": 0.8, "R": 1.5, "C": 3.0}
+WELL_GAP = 2.8  # n-wells on different nets, 1.8 um apart
 
 
 def snap(value):
@@ -229,6 +233,22 @@ def halves(names):
     return names[:len(names) // 2], names[len(names) // 2:]
 
 
+def width(devices, names):
+    """Width of a row of MOS units, as mos() draws them."""
+    total = 0.0
+    for name in names:
+        params = devices[name]["params"]
+        total += int(params.get("ng", 1)) * (microns(params["l"]) + 0.38) + 0.3 + GAPS["N"]
+    return total
+
+
+def fold(devices, names, rows=1):
+    """names cut into as many rows as keep each within ROW_LIMIT, and at least rows."""
+    count = max(rows, math.ceil(width(devices, names) / ROW_LIMIT))
+    size = math.ceil(len(names) / count)
+    return [names[k:k + size] for k in range(0, len(names), size)]
+
+
 def arrangement(devices):
     """Rows as (kind, instance names), top row first."""
     pick = lambda pattern: units(devices, pattern)
@@ -247,17 +267,21 @@ def arrangement(devices):
                             + pick(r"xfdda/xmcatch2") + pick(r"xcmfb/xmc2"))
                  + pick(r"xcmfb/xinvbp")))
 
-    # tails side by side, A and B alternating, the CMFB tails in the middle
+    # tails side by side, A and B alternating, the CMFB tails in the middle of the first rows
     tails = interleave(pick(r"xfdda/xmta\d+"), pick(r"xfdda/xmtb\d+"))
-    first, second = halves(tails)
     cmfb_tails = pick(r"xcmfb/xmt\d")
-    for index, half in enumerate((first, second[::-1])):
-        middle = len(half) // 2
-        rows.append(("P", half[:middle] + cmfb_tails[index::2] + half[middle:]))
+    parts = fold(devices, tails + cmfb_tails, rows=2)
+    parts = fold(devices, tails, rows=len(parts))
+    for index, part in enumerate(parts):
+        middle = len(part) // 2
+        part = part[:middle] + cmfb_tails[index:index + 1] + part[middle:]
+        rows.append(("P", part if index % 2 == 0 else part[::-1]))
+    for extra in cmfb_tails[len(parts):]:
+        rows[-1][1].append(extra)
 
     # pairs A and B in one 2-D common centroid
     sides = {key: pick(pattern) for key, pattern in
-             (("a1", r"xfdda/xma1\w"), ("a2", r"xfdda/xma2\w"), ("b1", r"xfdda/xmb1\w"), ("b2", r"xfdda/xmb2\w"))}
+             (("a1", r"xfdda/xma1\w+"), ("a2", r"xfdda/xma2\w+"), ("b1", r"xfdda/xmb1\w+"), ("b2", r"xfdda/xmb2\w+"))}
     per_row = len(sides["a1"]) // 4
     for order in (("a1", "b1", "a2", "b2"), ("a2", "b2", "a1", "b1")):
         left, right = [], []
@@ -269,9 +293,11 @@ def arrangement(devices):
         rows.append(("P", dummies(mirrored(left, right))))
 
     # folding sinks, the two sides interdigitated
-    rows.append(("N", dummies(pick(r"xfdda/xmsk\d\w"))))
+    for part in fold(devices, pick(r"xfdda/xmsk\d\w+")):
+        rows.append(("N", dummies(part)))
+
     # cmc sinks with the CMFB diodes, then cascodes, stage 2 and clamps, mirrored; control devices at the ends
-    first, second = halves(pick(r"xfdda/xmskc\d\w"))
+    first, second = halves(pick(r"xfdda/xmskc\d\w+"))
     left = [DUMMY + first[0]] + first + pick(r"xcmfb/xmcd1|xcmfb/xmrd1") \
         + pick(r"xfdda/xmnc1") + pick(r"xfdda/xm2p") + pick(r"xfdda/xmclp")
     right = [DUMMY + second[-1]] + second[::-1] + pick(r"xcmfb/xmcd2|xcmfb/xmrd2") \
@@ -283,8 +309,6 @@ def arrangement(devices):
 
 # Placement and wiring
 
-GAPS = {"P": 0.8, "N": 0.8, "R": 1.5, "C": 3.0}
-WELL_GAP = 2.8  # n-wells on different nets, 1.8 um apart
 
 
 class Drawing:
