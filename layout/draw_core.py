@@ -180,15 +180,13 @@ def dummy(kit, like, index):
     return element
 
 
-def stack(x, y, low, high):
-    """Vias and landing pads from metal low to metal high at one point."""
-    shapes = []
+def stack(x, y, low, high, pads=True):
+    """Vias from metal low up to metal high at one point, with a landing pad on each metal."""
+    shapes = [(METAL[1], x - 0.105, y - 0.145, x + 0.105, y + 0.145)] if low == 1 else []
     for level in range(low, high):
         shapes.append((VIA[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095))
-        if level + 1 < high or level + 1 > 2:
+        if pads:
             shapes.append((METAL[level + 1], x - 0.2, y - 0.2, x + 0.2, y + 0.2))
-    if low == 1:
-        shapes.append((METAL[1], x - 0.105, y - 0.145, x + 0.105, y + 0.145))
     return shapes
 
 
@@ -326,22 +324,23 @@ class Drawing:
         self.box(METAL[1], x - 0.08, min(y0, y1), x + 0.08, max(y0, y1))
 
     def via1(self, x, y):
-        self.shapes(stack(x, y, 1, 2))
+        self.shapes(stack(x, y, 1, 2, pads=False))
 
     def place(self, name, x, y):
         self.cell.add(gdstk.Reference(name, (snap(x), snap(y))))
 
 
 class Row:
-    dummies = []
+    dummies = 0
 
     def __init__(self, kit, devices, kind, names):
         self.kind = kind
         self.elements = []
+        self.track_y = {}
         for name in names:
             if name.startswith(DUMMY):
-                unit = dummy(kit, make(kit, devices, name[len(DUMMY):]), len(Row.dummies))
-                Row.dummies.append(unit)
+                unit = dummy(kit, make(kit, devices, name[len(DUMMY):]), Row.dummies)
+                Row.dummies += 1
             else:
                 unit = make(kit, devices, name)
             self.elements.append(unit)
@@ -355,8 +354,7 @@ class Row:
                 x += WELL_GAP if kind == "P" and before.well != element.well else GAPS[kind]
             element.x = snap(x)
             x += element.width
-            if kind == "P" and self.groups and self.groups[-1][2] == element.well and index and \
-                    self.elements[index - 1].well == element.well:
+            if kind == "P" and self.groups and self.groups[-1][2] == element.well:
                 self.groups[-1][1] = element.x + element.width
             elif kind == "P":
                 self.groups.append([element.x, element.x + element.width, element.well])
@@ -482,7 +480,7 @@ def build(rows, kit, ports, top):
             drawing.box(METAL[2], min(xs) - 0.2, y0 - TRACK / 2, max(xs) + 0.2, y0 + TRACK / 2)
             if key[1] in trunk_x:
                 drawing.via1(trunk_x[key[1]], y0)
-            row.__dict__.setdefault("track_y", {})[key] = y0
+            row.track_y[key] = y0
 
     # trunks
     trunk_span = {}
