@@ -1,0 +1,67 @@
+# meeda_core layout
+
+`draw_core.py` draws the FDDA and its common-mode feedback as one flat cell,
+meeda_core, and writes `build/gds/meeda_core.gds` (`make layout`). It reads
+every device's w, l and ng from `circuits/meeda_fdda.sp` and
+`circuits/meeda_cmfb.sp`, so a resized unit or an added one needs no edit
+here. Only the arrangement of the groups is written in the script, in
+`arrangement()`. Each device is one of the kit's PCells (SG13_dev), generated
+once through KLayout's Python and placed by gdstk. Gate contacts, wiring, wells,
+taps and supplies are drawn by the script.
+
+![meeda_core](../doc/meeda_core_layout.png)
+
+## Floorplan
+
+The rows are stacked from top to bottom as below. Every row is centred on the
+core's vertical centre line, and the matched groups are mirrored about it.
+
+| Row | Contents |
+|---|---|
+| 1 | Miller cmim and rppd nulling resistors, sense bypasses and rhigh sense resistors, degeneration in the middle |
+| 2 | stage-2 loads, top sources, PMOS cascodes, catch devices, CMFB pair |
+| 3, 4 | the pair tails and the CMFB tails, A and B alternating |
+| 5, 6 | pairs A and B in one 2-D common centroid, a shorted dummy at each end |
+| 7 | folding sinks, the two summing nodes interdigitated, dummies at the ends (long rows fold into more rows) |
+| 8 | cmc sinks with the CMFB diodes, NMOS cascodes, stage 2 and clamps, control devices at the ends |
+
+Each pair unit sits in its own n-well, tied with metal to its pair's common
+source. The CMFB pair devices have their own wells on their sources too, and
+the catch devices sit in wells on pair B's source. All other PMOS devices sit in wells
+at vdd. A dummy has every terminal on its supply, so LVS drops it.
+
+## Wiring
+
+Each device brings its source and drain strips down in Metal1 to a band of
+horizontal Metal2 tracks below its row, one track per net, and its gate up
+through a contacted poly bar to a second band above the row. A net that
+appears in more than one band, and every port, gets a vertical Metal1 trunk
+in the channel on the left. Supplies never use those tracks. They drop
+through via stacks onto Metal3 rails below each row and over each row's tap
+strip, and the rails meet Metal4 and Metal5 straps over the channel. A
+substrate-tie ring surrounds the core, and every NMOS row has a substrate
+strip of its own. Ports are labelled on their trunks, and vdd and vss on
+their Metal4 straps.
+
+## Checks
+
+`signoff/meeda_core.toml` runs the kit's KLayout DRC, LVS against
+`build/schematic/meeda_core.sp` (meeda_core.sp joined with its two
+subcircuits at build time), capacitance extraction and the closed-loop
+bandwidth bench on the extracted core. It also runs `check_rules.py`, our own
+measurement of two kit rules on the same GDS:
+
+| Figure | Rule | Limit |
+|---|---|---|
+| `lu_b_worst_um` | largest distance from N+ outside an n-well to a substrate tie (LU.b) | at most 20 um |
+| `wide_space_margin_um` | least margin of the space beside a wide line against its rule | at least 0 |
+
+The spacing rule is 0.22 um beside Metal1 wider than 0.3 um and 0.24 um
+beside Metal2 to Metal5 wider than 0.39 um, over a parallel run above 1 um,
+then 0.6 um where both width and run pass 10 um, and 5 um beside TopMetal2
+wider than 5 um over a run above 50 um. Spaces more than 2 um above a rule
+are not looked at, so the margin reads 2 um at most. Space between two parts
+of one merged shape is not measured.
+
+The script's cases are in `tests/cases/rules_*.gds`, written by
+`tests/cases/make_rule_cases.py`.
