@@ -27,8 +27,8 @@ core's vertical centre line, and the matched groups are mirrored about it.
 
 Each pair unit sits in its own n-well, tied with metal to its pair's common
 source. The CMFB pair devices have their own wells on their sources too, and
-the catch devices sit in wells on pair B's source. All other PMOS devices sit in wells
-at vdd. A dummy has every terminal on its supply, so LVS drops it.
+the catch devices sit in wells on pair B's source. All other PMOS devices sit
+in wells at vdd. A dummy has every terminal on its supply, so LVS drops it.
 
 ## Wiring
 
