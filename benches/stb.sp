@@ -39,10 +39,12 @@ cloadn outn 0 1.2p
 save ap an outp outn vprp#branch vprn#branch
 
 * differential: voltage, then current injection
+* The sweeps start at 10 Hz, well below the dominant pole near 15 kHz, so that the
+* loop gain read there is the DC one.
 alter vprp acmag=1
 alter vprn acmag=1
 alter vprn acphase=180
-ac dec 40 10k 1g
+ac dec 40 10 1g
 let va = v(ap) - v(an)
 let vb = v(outp) - v(outn)
 let tv = -va / vb
@@ -51,7 +53,7 @@ alter vprn acmag=0
 alter iprp acmag=1
 alter iprn acmag=1
 alter iprn acphase=180
-ac dec 40 10k 1g
+ac dec 40 10 1g
 let ib = (i(vprp) - i(vprn)) / 2
 let ti = (1 - ib) / ib
 let loop = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
@@ -59,7 +61,7 @@ let loop_db = db(loop)
 let loop_deg = 180 * cph(loop) / pi
 meas ac dm_fc when loop_db=0 fall=1
 meas ac dm_phase find loop_deg when loop_db=0 fall=1
-meas ac dm_dc_db find loop_db at=10k
+meas ac dm_dc_db find loop_db at=10
 let dm_pm_deg = 180 + dm_phase
 let dm_fc_mhz = dm_fc / 1e6
 
@@ -70,7 +72,7 @@ alter iprn acphase=0
 alter vprp acmag=1
 alter vprn acmag=1
 alter vprn acphase=0
-ac dec 40 10k 1g
+ac dec 40 10 1g
 let va = (v(ap) + v(an)) / 2
 let vb = (v(outp) + v(outn)) / 2
 let tv = -va / vb
@@ -78,7 +80,7 @@ alter vprp acmag=0
 alter vprn acmag=0
 alter iprp acmag=1
 alter iprn acmag=1
-ac dec 40 10k 1g
+ac dec 40 10 1g
 let ib = (i(vprp) + i(vprn)) / 2
 let ti = (1 - ib) / ib
 let loop = (ac3.tv * ti - 1) / (ac3.tv + ti + 2)
@@ -86,11 +88,12 @@ let loop_db = db(loop)
 let loop_deg = 180 * cph(loop) / pi
 meas ac cm_fc when loop_db=0 fall=1
 meas ac cm_phase find loop_deg when loop_db=0 fall=1
-meas ac cm_dc_db find loop_db at=10k
+meas ac cm_dc_db find loop_db at=10
 let cm_pm_deg = 180 + cm_phase
 let cm_fc_mhz = cm_fc / 1e6
 
 echo "dm crossover $&ac2.dm_fc_mhz MHz, cm crossover $&cm_fc_mhz MHz"
+echo "DC loop gain $&ac2.dm_dc_db dB differential, $&cm_dc_db dB common mode"
 echo "dm_pm_deg = $&ac2.dm_pm_deg"
 echo "cm_pm_deg = $&cm_pm_deg"
 .endc

@@ -39,18 +39,18 @@ xmpoc qc vbp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=5
 xmpcc vbc vbpc qc vdd sg13_lv_pmos w=19u l=0.5u ng=2 as=5.04p ad=5.04p ps=29.56u pd=29.56u
 
 * vbn diode, 2 sink units
-xmdn1 vbn vbn vss vss sg13_lv_nmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xmdn2 vbn vbn vss vss sg13_lv_nmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmdn1 vbn vbn vss vss sg13_lv_nmos w=26u l=4u ng=4 as=5.915p ad=5.915p ps=34.32u pd=34.32u
+xmdn2 vbn vbn vss vss sg13_lv_nmos w=26u l=4u ng=4 as=5.915p ad=5.915p ps=34.32u pd=34.32u
 
 * vbnc stack: sink replica under a cascode replica at two thirds of the FDDA cascode's density
 * puts the sinks 20 mV below vbn, so that they mirror the diode closely despite an Early voltage of 3 V
-xmdnc1 na na vss vss sg13_lv_nmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xmdnc2 na na vss vss sg13_lv_nmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xmdnc3 vbnc vbnc na vss sg13_lv_nmos w=10u l=1u ng=2 as=2.65p ad=2.65p ps=16.06u pd=16.06u
+xmdnc1 na na vss vss sg13_lv_nmos w=26u l=4u ng=4 as=5.915p ad=5.915p ps=34.32u pd=34.32u
+xmdnc2 na na vss vss sg13_lv_nmos w=26u l=4u ng=4 as=5.915p ad=5.915p ps=34.32u pd=34.32u
+xmdnc3 vbnc vbnc na vss sg13_lv_nmos w=40u l=4u ng=5 as=8.8p ad=8.8p ps=50.2u pd=50.2u
 
 * Catch bias, a PMOS diode near 0.5 V that tracks the pair's threshold
 * well at its own source like pair B; the switch under it opens the path in power-down
-xmdc vbc nc nc vbc sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmdc vbc nc nc vbc sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmswc nc on vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Power-down: iref to vss, PMOS lines to vdd, NMOS lines to vss

@@ -14,33 +14,51 @@ xrsn outn sense vss rhigh w=0.5u l=20u
 xcsp outp sense cap_cmim w=7u l=7u
 xcsn outn sense cap_cmim w=7u l=7u
 
-* Tails, 10 uA each, same units as the FDDA tails
-xmt1 s1 vbp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
-xmt2 s2 vbp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
+* Tails, 30 uA a side in vbp diode units
+xmt1a s1 vbp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
+xmt2a s2 vbp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
+xmt1b s1 vbp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
+xmt2b s2 vbp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
+xmt1c s1 vbp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
+xmt2c s2 vbp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
 
 * Degeneration
-* 20 kOhm between the sources cuts the pair's gm about three times, so the loop crosses
-* near 3.5 MHz at typical and below 5 MHz at ff_hot
-xrdeg s1 s2 vss rhigh w=0.5u l=6.8u
+* keeps the loop's crossover below 3 MHz at every corner
+xrdeg s1 s2 vss rhigh w=0.5u l=6u
 
 * Pair, wells at their own sources
-* gm/ID 19 at 10 uA
-xmc1 d1 sense s1 s1 sg13_lv_pmos w=40u l=1u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
-xmc2 d2 vcm s2 s2 sg13_lv_pmos w=40u l=1u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
+* l=0.5u keeps its gate small against the sense bypasses, so the sense pole stays high
+xmc1 d1 sense s1 s1 sg13_lv_pmos w=80u l=0.5u ng=8 as=16.7p ad=16.7p ps=93.34u pd=93.34u
+xmc2 d2 vcm s2 s2 sg13_lv_pmos w=80u l=0.5u ng=8 as=16.7p ad=16.7p ps=93.34u pd=93.34u
 
-* Sense-side diode drives cmc, 2 units against 5 units per sink side
-* 3 % narrower than the cmc sinks: the sinks on vbn run about 1 uA light at every corner,
-* and this centres the loop so that it needs no standing error to make it up
-xmcd1 d1 cmc vss vss sg13_lv_nmos w=3.4u l=2u ng=1 as=1.16p ad=1.16p ps=7.48u pd=7.48u
-xmcd2 d1 cmc vss vss sg13_lv_nmos w=3.4u l=2u ng=1 as=1.16p ad=1.16p ps=7.48u pd=7.48u
+* Sense-side diode drives cmc, 6 sink units, 1:1 with the cmc sinks of each side
+* so that the cmc pole stays well above the crossover
+xmcd1 d1 cmc vss vss sg13_lv_nmos w=26u l=4u ng=4 as=5.915p ad=5.915p ps=34.32u pd=34.32u
+xmcd2 d1 cmc vss vss sg13_lv_nmos w=26u l=4u ng=4 as=5.915p ad=5.915p ps=34.32u pd=34.32u
+xmcd3 d1 cmc vss vss sg13_lv_nmos w=26u l=4u ng=4 as=5.915p ad=5.915p ps=34.32u pd=34.32u
+xmcd4 d1 cmc vss vss sg13_lv_nmos w=26u l=4u ng=4 as=5.915p ad=5.915p ps=34.32u pd=34.32u
+xmcd5 d1 cmc vss vss sg13_lv_nmos w=26u l=4u ng=4 as=5.915p ad=5.915p ps=34.32u pd=34.32u
+xmcd6 d1 cmc vss vss sg13_lv_nmos w=26u l=4u ng=4 as=5.915p ad=5.915p ps=34.32u pd=34.32u
 xmsd d1 en cmc vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Reference-side diode
-xmrd1 d2 d2 vss vss sg13_lv_nmos w=3.5u l=2u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
-xmrd2 d2 d2 vss vss sg13_lv_nmos w=3.5u l=2u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
+xmrd1 d2 d2 vss vss sg13_lv_nmos w=26u l=4u ng=4 as=5.915p ad=5.915p ps=34.32u pd=34.32u
+xmrd2 d2 d2 vss vss sg13_lv_nmos w=26u l=4u ng=4 as=5.915p ad=5.915p ps=34.32u pd=34.32u
+xmrd3 d2 d2 vss vss sg13_lv_nmos w=26u l=4u ng=4 as=5.915p ad=5.915p ps=34.32u pd=34.32u
+xmrd4 d2 d2 vss vss sg13_lv_nmos w=26u l=4u ng=4 as=5.915p ad=5.915p ps=34.32u pd=34.32u
+xmrd5 d2 d2 vss vss sg13_lv_nmos w=26u l=4u ng=4 as=5.915p ad=5.915p ps=34.32u pd=34.32u
+xmrd6 d2 d2 vss vss sg13_lv_nmos w=26u l=4u ng=4 as=5.915p ad=5.915p ps=34.32u pd=34.32u
 
-* Loop off: cmc held at the sinks' bias
-xmtie cmc dis vbn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Replica of the sinks' bias for cmc while the loop is off
+* one vbp diode unit into two sink units, the sinks' own current density; the source
+* is switched off once the loop runs
+xmrs rs vbp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
+xmrsw rep en rs vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmrep1 rep rep vss vss sg13_lv_nmos w=26u l=4u ng=4 as=5.915p ad=5.915p ps=34.32u pd=34.32u
+xmrep2 rep rep vss vss sg13_lv_nmos w=26u l=4u ng=4 as=5.915p ad=5.915p ps=34.32u pd=34.32u
+
+* Loop off: cmc held at the replica
+xmtie cmc dis rep vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Wire estimates, plain capacitors until the block is drawn
 cwsense sense vss 5f
@@ -49,6 +67,8 @@ cws2 s2 vss 5f
 cwd1 d1 vss 5f
 cwd2 d2 vss 5f
 cwcmc cmc vss 20f
+cwrs rs vss 3f
+cwrep rep vss 5f
 cwdis dis vss 3f
 cwen en vss 3f
 .ends meeda_cmfb

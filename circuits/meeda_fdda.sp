@@ -6,105 +6,115 @@ xinvn off bias_en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p p
 xinvp off bias_en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * Tails, side by side
-* 6 units of 10 uA each; l=4u for an Early voltage near 20 V at the tails' drain voltage
-xmta1 sa vbp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
-xmtb1 sb vbp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
-xmta2 sa vbp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
-xmtb2 sb vbp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
-xmta3 sa vbp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
-xmtb3 sb vbp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
-xmta4 sa vbp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
-xmtb4 sb vbp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
-xmta5 sa vbp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
-xmtb5 sb vbp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
-xmta6 sa vbp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
-xmtb6 sb vbp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
+* 8 units of 10 uA each at the vbp diode's current per square; l=7u holds the Early
+* voltage between the two tails above 25 V at ss_cold, where pair B's tail has only 0.3 V
+xmta1 sa vbp vdd vdd sg13_lv_pmos w=70u l=7u ng=7 as=14.8p ad=14.8p ps=82.96u pd=82.96u
+xmtb1 sb vbp vdd vdd sg13_lv_pmos w=70u l=7u ng=7 as=14.8p ad=14.8p ps=82.96u pd=82.96u
+xmta2 sa vbp vdd vdd sg13_lv_pmos w=70u l=7u ng=7 as=14.8p ad=14.8p ps=82.96u pd=82.96u
+xmtb2 sb vbp vdd vdd sg13_lv_pmos w=70u l=7u ng=7 as=14.8p ad=14.8p ps=82.96u pd=82.96u
+xmta3 sa vbp vdd vdd sg13_lv_pmos w=70u l=7u ng=7 as=14.8p ad=14.8p ps=82.96u pd=82.96u
+xmtb3 sb vbp vdd vdd sg13_lv_pmos w=70u l=7u ng=7 as=14.8p ad=14.8p ps=82.96u pd=82.96u
+xmta4 sa vbp vdd vdd sg13_lv_pmos w=70u l=7u ng=7 as=14.8p ad=14.8p ps=82.96u pd=82.96u
+xmtb4 sb vbp vdd vdd sg13_lv_pmos w=70u l=7u ng=7 as=14.8p ad=14.8p ps=82.96u pd=82.96u
+xmta5 sa vbp vdd vdd sg13_lv_pmos w=70u l=7u ng=7 as=14.8p ad=14.8p ps=82.96u pd=82.96u
+xmtb5 sb vbp vdd vdd sg13_lv_pmos w=70u l=7u ng=7 as=14.8p ad=14.8p ps=82.96u pd=82.96u
+xmta6 sa vbp vdd vdd sg13_lv_pmos w=70u l=7u ng=7 as=14.8p ad=14.8p ps=82.96u pd=82.96u
+xmtb6 sb vbp vdd vdd sg13_lv_pmos w=70u l=7u ng=7 as=14.8p ad=14.8p ps=82.96u pd=82.96u
+xmta7 sa vbp vdd vdd sg13_lv_pmos w=70u l=7u ng=7 as=14.8p ad=14.8p ps=82.96u pd=82.96u
+xmtb7 sb vbp vdd vdd sg13_lv_pmos w=70u l=7u ng=7 as=14.8p ad=14.8p ps=82.96u pd=82.96u
+xmta8 sa vbp vdd vdd sg13_lv_pmos w=70u l=7u ng=7 as=14.8p ad=14.8p ps=82.96u pd=82.96u
+xmtb8 sb vbp vdd vdd sg13_lv_pmos w=70u l=7u ng=7 as=14.8p ad=14.8p ps=82.96u pd=82.96u
 
 * Pair A, input, n-well at its common source
-* 30 uA per device in 4 units at gm/ID 24, 0.58 mS at ss_hot; l=1u because the model's
-* thermal noise at l=0.5u is 1.8 times 4kT gm, against 1.4 times at l=1u
-xma1a x1 vpp sa sa sg13_lv_pmos w=80u l=1u ng=8 as=16.7p ad=16.7p ps=93.34u pd=93.34u
-xma2a x2 vpn sa sa sg13_lv_pmos w=80u l=1u ng=8 as=16.7p ad=16.7p ps=93.34u pd=93.34u
-xma2b x2 vpn sa sa sg13_lv_pmos w=80u l=1u ng=8 as=16.7p ad=16.7p ps=93.34u pd=93.34u
-xma1b x1 vpp sa sa sg13_lv_pmos w=80u l=1u ng=8 as=16.7p ad=16.7p ps=93.34u pd=93.34u
-xma1c x1 vpp sa sa sg13_lv_pmos w=80u l=1u ng=8 as=16.7p ad=16.7p ps=93.34u pd=93.34u
-xma2c x2 vpn sa sa sg13_lv_pmos w=80u l=1u ng=8 as=16.7p ad=16.7p ps=93.34u pd=93.34u
-xma2d x2 vpn sa sa sg13_lv_pmos w=80u l=1u ng=8 as=16.7p ad=16.7p ps=93.34u pd=93.34u
-xma1d x1 vpp sa sa sg13_lv_pmos w=80u l=1u ng=8 as=16.7p ad=16.7p ps=93.34u pd=93.34u
+* 40 uA per device in 4 units; l=1u because the model's thermal noise at l=0.5u is
+* 1.8 times 4kT gm, against 1.4 times at l=1u
+xma1a x1 vpp sa sa sg13_lv_pmos w=120u l=1u ng=12 as=24.3p ad=24.3p ps=134.9u pd=134.9u
+xma2a x2 vpn sa sa sg13_lv_pmos w=120u l=1u ng=12 as=24.3p ad=24.3p ps=134.9u pd=134.9u
+xma2b x2 vpn sa sa sg13_lv_pmos w=120u l=1u ng=12 as=24.3p ad=24.3p ps=134.9u pd=134.9u
+xma1b x1 vpp sa sa sg13_lv_pmos w=120u l=1u ng=12 as=24.3p ad=24.3p ps=134.9u pd=134.9u
+xma1c x1 vpp sa sa sg13_lv_pmos w=120u l=1u ng=12 as=24.3p ad=24.3p ps=134.9u pd=134.9u
+xma2c x2 vpn sa sa sg13_lv_pmos w=120u l=1u ng=12 as=24.3p ad=24.3p ps=134.9u pd=134.9u
+xma2d x2 vpn sa sa sg13_lv_pmos w=120u l=1u ng=12 as=24.3p ad=24.3p ps=134.9u pd=134.9u
+xma1d x1 vpp sa sa sg13_lv_pmos w=120u l=1u ng=12 as=24.3p ad=24.3p ps=134.9u pd=134.9u
 
 * Pair B, feedback taps, crossed: vnp feeds x2, vnn feeds x1
 * same units as pair A so that gmA equals gmB
-xmb1a x2 vnp sb sb sg13_lv_pmos w=80u l=1u ng=8 as=16.7p ad=16.7p ps=93.34u pd=93.34u
-xmb2a x1 vnn sb sb sg13_lv_pmos w=80u l=1u ng=8 as=16.7p ad=16.7p ps=93.34u pd=93.34u
-xmb2b x1 vnn sb sb sg13_lv_pmos w=80u l=1u ng=8 as=16.7p ad=16.7p ps=93.34u pd=93.34u
-xmb1b x2 vnp sb sb sg13_lv_pmos w=80u l=1u ng=8 as=16.7p ad=16.7p ps=93.34u pd=93.34u
-xmb1c x2 vnp sb sb sg13_lv_pmos w=80u l=1u ng=8 as=16.7p ad=16.7p ps=93.34u pd=93.34u
-xmb2c x1 vnn sb sb sg13_lv_pmos w=80u l=1u ng=8 as=16.7p ad=16.7p ps=93.34u pd=93.34u
-xmb2d x1 vnn sb sb sg13_lv_pmos w=80u l=1u ng=8 as=16.7p ad=16.7p ps=93.34u pd=93.34u
-xmb1d x2 vnp sb sb sg13_lv_pmos w=80u l=1u ng=8 as=16.7p ad=16.7p ps=93.34u pd=93.34u
+xmb1a x2 vnp sb sb sg13_lv_pmos w=120u l=1u ng=12 as=24.3p ad=24.3p ps=134.9u pd=134.9u
+xmb2a x1 vnn sb sb sg13_lv_pmos w=120u l=1u ng=12 as=24.3p ad=24.3p ps=134.9u pd=134.9u
+xmb2b x1 vnn sb sb sg13_lv_pmos w=120u l=1u ng=12 as=24.3p ad=24.3p ps=134.9u pd=134.9u
+xmb1b x2 vnp sb sb sg13_lv_pmos w=120u l=1u ng=12 as=24.3p ad=24.3p ps=134.9u pd=134.9u
+xmb1c x2 vnp sb sb sg13_lv_pmos w=120u l=1u ng=12 as=24.3p ad=24.3p ps=134.9u pd=134.9u
+xmb2c x1 vnn sb sb sg13_lv_pmos w=120u l=1u ng=12 as=24.3p ad=24.3p ps=134.9u pd=134.9u
+xmb2d x1 vnn sb sb sg13_lv_pmos w=120u l=1u ng=12 as=24.3p ad=24.3p ps=134.9u pd=134.9u
+xmb1d x2 vnp sb sb sg13_lv_pmos w=120u l=1u ng=12 as=24.3p ad=24.3p ps=134.9u pd=134.9u
 
 * Catch devices on pair B's common source
-* off at sb near 0.72 V (vsg 0.22 V); they carry pair B's tail into both sums when the taps go high
-xmcatch1 x1 vbc sb sb sg13_lv_pmos w=12u l=0.5u ng=2 as=3.18p ad=3.18p ps=19.06u pd=19.06u
-xmcatch2 x2 vbc sb sb sg13_lv_pmos w=12u l=0.5u ng=2 as=3.18p ad=3.18p ps=19.06u pd=19.06u
+* off at sb near 0.7 V; they carry pair B's 80 uA tail into both sums when the taps go high
+xmcatch1 x1 vbc sb sb sg13_lv_pmos w=16u l=0.5u ng=2 as=4.24p ad=4.24p ps=25.06u pd=25.06u
+xmcatch2 x2 vbc sb sb sg13_lv_pmos w=16u l=0.5u ng=2 as=4.24p ad=4.24p ps=25.06u pd=25.06u
 
-* Folding sinks on vbn, 75 uA per side with the cmc part
-* 10 units of 5 uA, l=4u: 240 um2 per side for 0.3 mV input-referred
-xmsk1a x1 vbn vss vss sg13_lv_nmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xmsk2a x2 vbn vss vss sg13_lv_nmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xmsk1b x1 vbn vss vss sg13_lv_nmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xmsk2b x2 vbn vss vss sg13_lv_nmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xmsk1c x1 vbn vss vss sg13_lv_nmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xmsk2c x2 vbn vss vss sg13_lv_nmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xmsk1d x1 vbn vss vss sg13_lv_nmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xmsk2d x2 vbn vss vss sg13_lv_nmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xmsk1e x1 vbn vss vss sg13_lv_nmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xmsk2e x2 vbn vss vss sg13_lv_nmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xmsk1f x1 vbn vss vss sg13_lv_nmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xmsk2f x2 vbn vss vss sg13_lv_nmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xmsk1g x1 vbn vss vss sg13_lv_nmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xmsk2g x2 vbn vss vss sg13_lv_nmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xmsk1h x1 vbn vss vss sg13_lv_nmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xmsk2h x2 vbn vss vss sg13_lv_nmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xmsk1i x1 vbn vss vss sg13_lv_nmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xmsk2i x2 vbn vss vss sg13_lv_nmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xmsk1j x1 vbn vss vss sg13_lv_nmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xmsk2j x2 vbn vss vss sg13_lv_nmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* Folding sinks on vbn, 60 uA per side in 12 units of 5 uA, the vbn diode's unit
+* l=4u near an inversion coefficient of 1, for a saturation voltage of about 0.15 V at ff_hot
+xmsk1a x1 vbn vss vss sg13_lv_nmos w=26u l=4u ng=4 as=5.915p ad=5.915p ps=34.32u pd=34.32u
+xmsk2a x2 vbn vss vss sg13_lv_nmos w=26u l=4u ng=4 as=5.915p ad=5.915p ps=34.32u pd=34.32u
+xmsk1b x1 vbn vss vss sg13_lv_nmos w=26u l=4u ng=4 as=5.915p ad=5.915p ps=34.32u pd=34.32u
+xmsk2b x2 vbn vss vss sg13_lv_nmos w=26u l=4u ng=4 as=5.915p ad=5.915p ps=34.32u pd=34.32u
+xmsk1c x1 vbn vss vss sg13_lv_nmos w=26u l=4u ng=4 as=5.915p ad=5.915p ps=34.32u pd=34.32u
+xmsk2c x2 vbn vss vss sg13_lv_nmos w=26u l=4u ng=4 as=5.915p ad=5.915p ps=34.32u pd=34.32u
+xmsk1d x1 vbn vss vss sg13_lv_nmos w=26u l=4u ng=4 as=5.915p ad=5.915p ps=34.32u pd=34.32u
+xmsk2d x2 vbn vss vss sg13_lv_nmos w=26u l=4u ng=4 as=5.915p ad=5.915p ps=34.32u pd=34.32u
+xmsk1e x1 vbn vss vss sg13_lv_nmos w=26u l=4u ng=4 as=5.915p ad=5.915p ps=34.32u pd=34.32u
+xmsk2e x2 vbn vss vss sg13_lv_nmos w=26u l=4u ng=4 as=5.915p ad=5.915p ps=34.32u pd=34.32u
+xmsk1f x1 vbn vss vss sg13_lv_nmos w=26u l=4u ng=4 as=5.915p ad=5.915p ps=34.32u pd=34.32u
+xmsk2f x2 vbn vss vss sg13_lv_nmos w=26u l=4u ng=4 as=5.915p ad=5.915p ps=34.32u pd=34.32u
+xmsk1g x1 vbn vss vss sg13_lv_nmos w=26u l=4u ng=4 as=5.915p ad=5.915p ps=34.32u pd=34.32u
+xmsk2g x2 vbn vss vss sg13_lv_nmos w=26u l=4u ng=4 as=5.915p ad=5.915p ps=34.32u pd=34.32u
+xmsk1h x1 vbn vss vss sg13_lv_nmos w=26u l=4u ng=4 as=5.915p ad=5.915p ps=34.32u pd=34.32u
+xmsk2h x2 vbn vss vss sg13_lv_nmos w=26u l=4u ng=4 as=5.915p ad=5.915p ps=34.32u pd=34.32u
+xmsk1i x1 vbn vss vss sg13_lv_nmos w=26u l=4u ng=4 as=5.915p ad=5.915p ps=34.32u pd=34.32u
+xmsk2i x2 vbn vss vss sg13_lv_nmos w=26u l=4u ng=4 as=5.915p ad=5.915p ps=34.32u pd=34.32u
+xmsk1j x1 vbn vss vss sg13_lv_nmos w=26u l=4u ng=4 as=5.915p ad=5.915p ps=34.32u pd=34.32u
+xmsk2j x2 vbn vss vss sg13_lv_nmos w=26u l=4u ng=4 as=5.915p ad=5.915p ps=34.32u pd=34.32u
+xmsk1k x1 vbn vss vss sg13_lv_nmos w=26u l=4u ng=4 as=5.915p ad=5.915p ps=34.32u pd=34.32u
+xmsk2k x2 vbn vss vss sg13_lv_nmos w=26u l=4u ng=4 as=5.915p ad=5.915p ps=34.32u pd=34.32u
+xmsk1l x1 vbn vss vss sg13_lv_nmos w=26u l=4u ng=4 as=5.915p ad=5.915p ps=34.32u pd=34.32u
+xmsk2l x2 vbn vss vss sg13_lv_nmos w=26u l=4u ng=4 as=5.915p ad=5.915p ps=34.32u pd=34.32u
 
-* Folding sinks on cmc, 25 uA per side
-* l=2u keeps the cmc node small (pole near 26 MHz); sized to carry 25 uA when cmc sits at vbn
-xmskc1a x1 cmc vss vss sg13_lv_nmos w=3.5u l=2u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
-xmskc2a x2 cmc vss vss sg13_lv_nmos w=3.5u l=2u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
-xmskc1b x1 cmc vss vss sg13_lv_nmos w=3.5u l=2u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
-xmskc2b x2 cmc vss vss sg13_lv_nmos w=3.5u l=2u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
-xmskc1c x1 cmc vss vss sg13_lv_nmos w=3.5u l=2u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
-xmskc2c x2 cmc vss vss sg13_lv_nmos w=3.5u l=2u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
-xmskc1d x1 cmc vss vss sg13_lv_nmos w=3.5u l=2u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
-xmskc2d x2 cmc vss vss sg13_lv_nmos w=3.5u l=2u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
-xmskc1e x1 cmc vss vss sg13_lv_nmos w=3.5u l=2u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
-xmskc2e x2 cmc vss vss sg13_lv_nmos w=3.5u l=2u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
+* Folding sinks on cmc, 30 uA per side in 6 units
+* same unit as the vbn sinks, so that cmc sits at vbn when the loop is balanced
+xmskc1a x1 cmc vss vss sg13_lv_nmos w=26u l=4u ng=4 as=5.915p ad=5.915p ps=34.32u pd=34.32u
+xmskc2a x2 cmc vss vss sg13_lv_nmos w=26u l=4u ng=4 as=5.915p ad=5.915p ps=34.32u pd=34.32u
+xmskc1b x1 cmc vss vss sg13_lv_nmos w=26u l=4u ng=4 as=5.915p ad=5.915p ps=34.32u pd=34.32u
+xmskc2b x2 cmc vss vss sg13_lv_nmos w=26u l=4u ng=4 as=5.915p ad=5.915p ps=34.32u pd=34.32u
+xmskc1c x1 cmc vss vss sg13_lv_nmos w=26u l=4u ng=4 as=5.915p ad=5.915p ps=34.32u pd=34.32u
+xmskc2c x2 cmc vss vss sg13_lv_nmos w=26u l=4u ng=4 as=5.915p ad=5.915p ps=34.32u pd=34.32u
+xmskc1d x1 cmc vss vss sg13_lv_nmos w=26u l=4u ng=4 as=5.915p ad=5.915p ps=34.32u pd=34.32u
+xmskc2d x2 cmc vss vss sg13_lv_nmos w=26u l=4u ng=4 as=5.915p ad=5.915p ps=34.32u pd=34.32u
+xmskc1e x1 cmc vss vss sg13_lv_nmos w=26u l=4u ng=4 as=5.915p ad=5.915p ps=34.32u pd=34.32u
+xmskc2e x2 cmc vss vss sg13_lv_nmos w=26u l=4u ng=4 as=5.915p ad=5.915p ps=34.32u pd=34.32u
+xmskc1f x1 cmc vss vss sg13_lv_nmos w=26u l=4u ng=4 as=5.915p ad=5.915p ps=34.32u pd=34.32u
+xmskc2f x2 cmc vss vss sg13_lv_nmos w=26u l=4u ng=4 as=5.915p ad=5.915p ps=34.32u pd=34.32u
 
-* Cascodes, 15 uA branch
-* NMOS l=1u at gm/ID 16; PMOS l=0.5u at gm/ID 16; top sources 6 units on vbp, l=4u
-xmnc1 y1 vbnc x1 vss sg13_lv_nmos w=10u l=1u ng=2 as=2.65p ad=2.65p ps=16.06u pd=16.06u
-xmnc2 y2 vbnc x2 vss sg13_lv_nmos w=10u l=1u ng=2 as=2.65p ad=2.65p ps=16.06u pd=16.06u
+* Cascodes, 10 uA branch
+* NMOS l=4u for the loop gain; top sources are vbp diode units
+xmnc1 y1 vbnc x1 vss sg13_lv_nmos w=64u l=4u ng=8 as=13.46p ad=13.46p ps=77.1u pd=77.1u
+xmnc2 y2 vbnc x2 vss sg13_lv_nmos w=64u l=4u ng=8 as=13.46p ad=13.46p ps=77.1u pd=77.1u
 xmpc1 y1 vbpc t1 vdd sg13_lv_pmos w=19u l=0.5u ng=2 as=5.04p ad=5.04p ps=29.56u pd=29.56u
 xmpc2 y2 vbpc t2 vdd sg13_lv_pmos w=19u l=0.5u ng=2 as=5.04p ad=5.04p ps=29.56u pd=29.56u
-xmtop1 t1 vbp vdd vdd sg13_lv_pmos w=60u l=4u ng=6 as=12.9p ad=12.9p ps=72.58u pd=72.58u
-xmtop2 t2 vbp vdd vdd sg13_lv_pmos w=60u l=4u ng=6 as=12.9p ad=12.9p ps=72.58u pd=72.58u
+xmtop1 t1 vbp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
+xmtop2 t2 vbp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
 
-* Stage 2, 50 uA per side
-* short-channel NMOS (threshold near 0.4 V) at gm/ID 11, so that y stays near 0.45 V at ff_hot
-xm2p outp y1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xm2n outn y2 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* loads l=2u on the same vbp, two units of 25 uA
-xmlp1 outp vbp vdd vdd sg13_lv_pmos w=50u l=2u ng=5 as=11p ad=11p ps=62.2u pd=62.2u
-xmlp2 outp vbp vdd vdd sg13_lv_pmos w=50u l=2u ng=5 as=11p ad=11p ps=62.2u pd=62.2u
-xmln1 outn vbp vdd vdd sg13_lv_pmos w=50u l=2u ng=5 as=11p ad=11p ps=62.2u pd=62.2u
-xmln2 outn vbp vdd vdd sg13_lv_pmos w=50u l=2u ng=5 as=11p ad=11p ps=62.2u pd=62.2u
+* Stage 2, 90 uA per side
+* short-channel NMOS (threshold near 0.4 V) at gm/ID 14, so that y stays near 0.4 V at ff_hot
+xm2p outp y1 vss vss sg13_lv_nmos w=13u l=0.13u ng=2 as=3.445p ad=3.445p ps=20.56u pd=20.56u
+xm2n outn y2 vss vss sg13_lv_nmos w=13u l=0.13u ng=2 as=3.445p ad=3.445p ps=20.56u pd=20.56u
+* loads l=2u on the same vbp, two units of 45 uA
+xmlp1 outp vbp vdd vdd sg13_lv_pmos w=90u l=2u ng=9 as=18.6p ad=18.6p ps=103.7u pd=103.7u
+xmlp2 outp vbp vdd vdd sg13_lv_pmos w=90u l=2u ng=9 as=18.6p ad=18.6p ps=103.7u pd=103.7u
+xmln1 outn vbp vdd vdd sg13_lv_pmos w=90u l=2u ng=9 as=18.6p ad=18.6p ps=103.7u pd=103.7u
+xmln2 outn vbp vdd vdd sg13_lv_pmos w=90u l=2u ng=9 as=18.6p ad=18.6p ps=103.7u pd=103.7u
 
-* Miller compensation, 2.5 pF in two units with a 2 kOhm nulling resistor
-* 2.5 pF rather than 3 pF holds 2.1 MHz of closed-loop bandwidth at ss_hot, where cmim runs 10 % high
+* Miller compensation, two cmim units with a nulling resistor of two rppd units
 xrzp1 y1 zp1 vss rppd w=1u l=3.62u
 xrzp2 zp1 zp vss rppd w=1u l=3.62u
 xccp1 zp outp cap_cmim w=28.87u l=28.87u
