@@ -24,7 +24,7 @@ DUMMY = "dummy of "
 PITCH = 0.6  # M2 track and M1 trunk pitch
 TRACK = 0.3  # M2 track and M1 trunk width
 RAIL = 1.0   # M3 supply rail width
-ROW_LIMIT = 150.0
+ROW_LIMIT = 200.0
 GAPS = {"P": 0.8, "N": 0.8, "R": 1.5, "C": 3.0}
 WELL_GAP = 2.8  # n-wells on different nets, 1.8 um apart
 
@@ -241,10 +241,15 @@ def width(devices, names):
 
 
 def fold(devices, names, rows=1):
-    """names cut into as many rows as keep each within ROW_LIMIT, and at least rows."""
+    """names cut in order into as many rows as keep each within ROW_LIMIT, and at least rows."""
     count = max(rows, math.ceil(width(devices, names) / ROW_LIMIT))
-    size = math.ceil(len(names) / count)
-    return [names[k:k + size] for k in range(0, len(names), size)]
+    size, extra = divmod(len(names), count)
+    parts, start = [], 0
+    for index in range(count):
+        end = start + size + (index < extra)
+        parts.append(names[start:end])
+        start = end
+    return [part for part in parts if part]
 
 
 def arrangement(devices):
@@ -263,19 +268,20 @@ def arrangement(devices):
                             + pick(r"xfdda/xmcatch1") + pick(r"xcmfb/xmc1"),
                             pick(r"xfdda/xmln\d") + pick(r"xfdda/xmtop2") + pick(r"xfdda/xmpc2")
                             + pick(r"xfdda/xmcatch2") + pick(r"xcmfb/xmc2"))
-                 + pick(r"xcmfb/xinvbp")))
+                 + pick(r"xcmfb/xinvbp|xcmfb/xmrsw")))
 
-    # tails side by side, A and B alternating, the CMFB tails in the middle of the first rows
+    # tails side by side, A and B alternating, a CMFB tail pair in the middle of the first rows
     tails = interleave(pick(r"xfdda/xmta\d+"), pick(r"xfdda/xmtb\d+"))
-    cmfb_tails = pick(r"xcmfb/xmt\d")
-    parts = fold(devices, tails + cmfb_tails, rows=2)
-    parts = fold(devices, tails, rows=len(parts))
+    cmfb_tails = interleave(pick(r"xcmfb/xmt1\w*"), pick(r"xcmfb/xmt2\w*"))
+    cmfb_pairs = [cmfb_tails[k:k + 2] for k in range(0, len(cmfb_tails), 2)]
+    parts = fold(devices, tails, rows=len(fold(devices, tails + cmfb_tails)))
     for index, part in enumerate(parts):
         middle = len(part) // 2
-        part = part[:middle] + cmfb_tails[index:index + 1] + part[middle:]
+        part = part[:middle] + (cmfb_pairs[index] if index < len(cmfb_pairs) else []) + part[middle:]
         rows.append(("P", part if index % 2 == 0 else part[::-1]))
-    for extra in cmfb_tails[len(parts):]:
-        rows[-1][1].append(extra)
+    for pair in cmfb_pairs[len(parts):]:
+        rows[-1][1].extend(pair)
+    rows[-1][1].extend(pick(r"xcmfb/xmrs"))
 
     # pairs A and B in one 2-D common centroid
     sides = {key: pick(pattern) for key, pattern in
@@ -290,17 +296,19 @@ def arrangement(devices):
                 right.append(sides[key].pop(0))
         rows.append(("P", dummies(mirrored(left, right))))
 
-    # folding sinks, the two sides interdigitated
-    for part in fold(devices, pick(r"xfdda/xmsk\d\w+")):
+    # folding sinks and cmc sinks, the two sides interdigitated, dummies at the ends of every row
+    for pattern in (r"xfdda/xmsk\d\w+", r"xfdda/xmskc\d\w+"):
+        for part in fold(devices, pick(pattern)):
+            rows.append(("N", dummies(part)))
+
+    # CMFB diodes and the cmc replica
+    for part in fold(devices, interleave(pick(r"xcmfb/xmcd\d+"), pick(r"xcmfb/xmrd\d+")) + pick(r"xcmfb/xmrep\d+")):
         rows.append(("N", dummies(part)))
 
-    # cmc sinks with the CMFB diodes, then cascodes, stage 2 and clamps, mirrored; control devices at the ends
-    first, second = halves(pick(r"xfdda/xmskc\d\w+"))
-    left = [DUMMY + first[0]] + first + pick(r"xcmfb/xmcd1|xcmfb/xmrd1") \
-        + pick(r"xfdda/xmnc1") + pick(r"xfdda/xm2p") + pick(r"xfdda/xmclp")
-    right = [DUMMY + second[-1]] + second[::-1] + pick(r"xcmfb/xmcd2|xcmfb/xmrd2") \
-        + pick(r"xfdda/xmnc2") + pick(r"xfdda/xm2n") + pick(r"xfdda/xmcln")
-    rows.append(("N", pick(r"xfdda/xinvn|xcmfb/xinvan") + mirrored(left, right)
+    # NMOS cascodes, stage 2 and clamps mirrored, control devices at the ends
+    rows.append(("N", pick(r"xfdda/xinvn|xcmfb/xinvan")
+                 + mirrored(pick(r"xfdda/xmnc1") + pick(r"xfdda/xm2p") + pick(r"xfdda/xmclp"),
+                            pick(r"xfdda/xmnc2") + pick(r"xfdda/xm2n") + pick(r"xfdda/xmcln"))
                  + pick(r"xcmfb/xinvbn|xcmfb/xmsd|xcmfb/xmtie")))
     return rows
 
