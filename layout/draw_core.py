@@ -25,6 +25,7 @@ PITCH = 0.6  # M2 track and M1 trunk pitch
 TRACK = 0.3  # M2 track and M1 trunk width
 RAIL = 1.0   # M3 supply rail width
 ROW_LIMIT = 200.0
+ROW_GAP = 0.6
 GAPS = {"P": 0.8, "N": 0.8, "R": 1.5, "C": 3.0}
 WELL_GAP = 2.8  # n-wells on different nets, 1.8 um apart
 
@@ -270,18 +271,19 @@ def arrangement(devices):
                             + pick(r"xfdda/xmcatch2") + pick(r"xcmfb/xmc2"))
                  + pick(r"xcmfb/xinvbp|xcmfb/xmrsw")))
 
-    # tails side by side, A and B alternating, a CMFB tail pair in the middle of the first rows
+    # tails side by side, A and B alternating, the CMFB tail pairs in the middle of the shortest rows
     tails = interleave(pick(r"xfdda/xmta\d+"), pick(r"xfdda/xmtb\d+"))
-    cmfb_tails = interleave(pick(r"xcmfb/xmt1\w*"), pick(r"xcmfb/xmt2\w*"))
-    cmfb_pairs = [cmfb_tails[k:k + 2] for k in range(0, len(cmfb_tails), 2)]
+    cmfb_tails = interleave(pick(r"xcmfb/xmt1\w*"), pick(r"xcmfb/xmt2\w*")) + pick(r"xcmfb/xmrs")
     parts = fold(devices, tails, rows=len(fold(devices, tails + cmfb_tails)))
+    shortest = sorted(range(len(parts)), key=lambda index: (width(devices, parts[index]), -index))
+    extras = {index: [] for index in range(len(parts))}
+    for k in range(0, len(cmfb_tails), 2):
+        extras[min(extras, key=lambda index: (width(devices, parts[index] + extras[index]), shortest.index(index)))] \
+            .extend(cmfb_tails[k:k + 2])
     for index, part in enumerate(parts):
         middle = len(part) // 2
-        part = part[:middle] + (cmfb_pairs[index] if index < len(cmfb_pairs) else []) + part[middle:]
+        part = part[:middle] + extras[index] + part[middle:]
         rows.append(("P", part if index % 2 == 0 else part[::-1]))
-    for pair in cmfb_pairs[len(parts):]:
-        rows[-1][1].extend(pair)
-    rows[-1][1].extend(pick(r"xcmfb/xmrs"))
 
     # pairs A and B in one 2-D common centroid
     sides = {key: pick(pattern) for key, pattern in
@@ -385,12 +387,12 @@ class Row:
 
         floor = min(element.floor for element in self.elements)
         ceiling = max(element.ceiling for element in self.elements)
-        self.bottom_y = [snap(floor - 0.55 - k * PITCH) for k in range(len(self.bottom_nets))]
+        self.bottom_y = [snap(floor - 0.45 - k * PITCH) for k in range(len(self.bottom_nets))]
         lowest = self.bottom_y[-1] if self.bottom_y else floor - 0.4
-        self.rail_y = snap(lowest - 1.15)
-        self.top_y = [snap(ceiling + 0.55 + k * PITCH) for k in range(len(self.top_nets))]
+        self.rail_y = snap(lowest - 0.75)
+        self.top_y = [snap(ceiling + 0.45 + k * PITCH) for k in range(len(self.top_nets))]
         highest = self.top_y[-1] if self.top_y else ceiling
-        self.tap_y = snap(highest + 0.65)
+        self.tap_y = snap(highest + 0.45)
         self.depth = snap(-(self.rail_y - RAIL / 2) if self.bottom_rail else -(lowest - 0.3))
         self.height = snap(self.tap_y + 1.0 + 0.3 if self.tapped else highest + 0.3)
 
@@ -405,8 +407,8 @@ def build(rows, kit, ports, top):
     y = 0.0
     for row in reversed(rows):
         row.y = snap(y + row.depth)
-        y = row.y + row.height + 1.0
-    core_top = y - 1.0
+        y = row.y + row.height + ROW_GAP
+    core_top = y - ROW_GAP
 
     # channel of M1 trunks left of the rows, for every port and every net met in two bands or more
     seen = {}
