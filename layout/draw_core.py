@@ -21,8 +21,8 @@ LABEL = {level: (layer, 25) for level, (layer, _) in METAL.items()}
 
 SUPPLIES = ("vdd", "vss")
 DUMMY = "dummy of "
-PITCH = 0.6  # M2 track and M1 trunk pitch
-TRACK = 0.3  # M2 track and M1 trunk width
+PITCH = 0.45  # M2 track and M1 trunk pitch
+TRACK = 0.22  # M2 track and M1 trunk width
 RAIL = 1.0   # M3 supply rail width
 ROW_LIMIT = 200.0
 ROW_GAP = 0.6
@@ -500,7 +500,7 @@ def build(rows, kit, ports, top):
                 trunk_span.setdefault(net, []).append(y0)
     for net, ys in trunk_span.items():
         x = trunk_x[net]
-        drawing.box(METAL[1], x - TRACK / 2, min(ys) - 0.2, x + TRACK / 2, max(ys) + 0.2)
+        drawing.box(METAL[1], x - TRACK / 2, min(ys) - 0.3, x + TRACK / 2, max(ys) + 0.3)
 
     # supply straps on M4 and M5 over the channel
     bottom = min(row.y - row.depth for row in rows) - 1.0
