@@ -298,13 +298,12 @@ def arrangement(devices):
                 right.append(sides[key].pop(0))
         rows.append(("P", dummies(mirrored(left, right))))
 
-    # folding sinks and cmc sinks, the two sides interdigitated, dummies at the ends of every row
-    for pattern in (r"xfdda/xmsk\d\w+", r"xfdda/xmskc\d\w+"):
-        for part in fold(devices, pick(pattern)):
-            rows.append(("N", dummies(part)))
-
-    # CMFB diodes and the cmc replica
-    for part in fold(devices, interleave(pick(r"xcmfb/xmcd\d+"), pick(r"xcmfb/xmrd\d+")) + pick(r"xcmfb/xmrep\d+")):
+    # folding sinks, the two sides interdigitated, then the cmc sinks among the CMFB diodes and the cmc
+    # replica; dummies at the ends of every row
+    for part in fold(devices, pick(r"xfdda/xmsk\d\w+")):
+        rows.append(("N", dummies(part)))
+    diodes = interleave(pick(r"xcmfb/xmcd\d+"), pick(r"xcmfb/xmrd\d+"))
+    for part in fold(devices, interleave(pick(r"xfdda/xmskc\d\w+"), diodes) + pick(r"xcmfb/xmrep\d+")):
         rows.append(("N", dummies(part)))
 
     # NMOS cascodes, stage 2 and clamps mirrored, control devices at the ends
@@ -388,13 +387,26 @@ class Row:
         floor = min(element.floor for element in self.elements)
         ceiling = max(element.ceiling for element in self.elements)
         self.bottom_y = [snap(floor - 0.45 - k * PITCH) for k in range(len(self.bottom_nets))]
-        lowest = self.bottom_y[-1] if self.bottom_y else floor - 0.4
+        self.bottom_y_floor = floor - 0.4
+        lowest = self.bottom_y[-1] if self.bottom_y else self.bottom_y_floor
         self.rail_y = snap(lowest - 0.75)
         self.top_y = [snap(ceiling + 0.45 + k * PITCH) for k in range(len(self.top_nets))]
         highest = self.top_y[-1] if self.top_y else ceiling
         self.tap_y = snap(highest + 0.45)
         self.depth = snap(-(self.rail_y - RAIL / 2) if self.bottom_rail else -(lowest - 0.3))
         self.height = snap(self.tap_y + 1.0 + 0.3 if self.tapped else highest + 0.3)
+        self.tap_span = (self.left, self.right)
+        self.drop = None
+
+    def drop_onto(self, below):
+        """Land this row's supply pins on the tap strip of the row below, in place of a rail of its own."""
+        self.drop = below
+        below.tap_span = (min(below.tap_span[0], self.left), max(below.tap_span[1], self.right))
+        lowest = self.bottom_y[-1] if self.bottom_y else self.bottom_y_floor
+        self.depth = snap(-(lowest - 0.3))
+
+    def supply(self):
+        return "vdd" if self.kind == "P" else "vss"
 
     def bands(self):
         return [("bottom", net) for net in self.bottom_nets] + [("top", net) for net in self.top_nets]
@@ -402,6 +414,12 @@ class Row:
 
 def build(rows, kit, ports, top):
     drawing = Drawing(top)
+
+    # a row whose supply matches the single tap strip of the row below uses that strip as its rail
+    for row, below in zip(rows, rows[1:]):
+        single = below.kind != "P" or [group[2] for group in below.groups] == ["vdd"]
+        if row.bottom_rail and below.tapped and single and row.supply() == below.supply():
+            row.drop_onto(below)
 
     # rows stacked upwards from the last
     y = 0.0
@@ -437,7 +455,9 @@ def build(rows, kit, ports, top):
         for element in row.elements:
             for px, net in element.bottom:
                 x, start = element.x + px, oy + element.low
-                if net in SUPPLIES:
+                if net in SUPPLIES and row.drop:
+                    drawing.stub(x, start, row.drop.y + row.drop.tap_y + 0.5)
+                elif net in SUPPLIES:
                     end = oy + row.rail_y
                     drawing.stub(x, start, end)
                     drawing.shapes(stack(x, end, 1, 3))
@@ -459,6 +479,8 @@ def build(rows, kit, ports, top):
         # taps: n-well strips per well group, one substrate strip across N and R rows
         if row.kind == "P":
             for x0, x1, net in row.groups:
+                if len(row.groups) == 1:
+                    x0, x1 = min(x0, row.tap_span[0]), max(x1, row.tap_span[1])
                 drawing.place(kit.cell("ntap1", w=f"{x1 - x0:.3f}u", l="1u"), x0, tap_y)
                 drawing.box(NWELL, x0 - 0.31, oy - 0.31, x1 + 0.31, tap_y + 1.24)
                 if net in SUPPLIES:
@@ -470,8 +492,9 @@ def build(rows, kit, ports, top):
                     drawing.via1(x, tracks[("top", net)])
                     reach[("top", net)].append(x)
         elif row.tapped:
-            drawing.place(kit.cell("ptap1", w=f"{row.right - row.left:.3f}u", l="1u"), row.left, tap_y)
-            for x in frange(row.left + 0.6, row.right - 0.6, 2.0):
+            x0, x1 = row.tap_span
+            drawing.place(kit.cell("ptap1", w=f"{x1 - x0:.3f}u", l="1u"), x0, tap_y)
+            for x in frange(x0 + 0.6, x1 - 0.6, 2.0):
                 drawing.shapes(stack(x, tap_y + 0.5, 1, 3))
 
         # supply rails on M3 out to the straps
@@ -479,7 +502,7 @@ def build(rows, kit, ports, top):
         if row.tapped:
             drawing.box(METAL[3], channel_left, tap_y, right, tap_y + RAIL)
             spans.setdefault(supply, []).append(tap_y + RAIL / 2)
-        if row.bottom_rail:
+        if row.bottom_rail and not row.drop:
             y0 = oy + row.rail_y
             drawing.box(METAL[3], channel_left, y0 - RAIL / 2, right, y0 + RAIL / 2)
             spans.setdefault(supply, []).append(y0)
