@@ -13,17 +13,20 @@ taps and supplies are drawn by the script.
 
 ## Floorplan
 
-The rows are stacked from top to bottom as below. Every row is centred on the
-core's vertical centre line, and the matched groups are mirrored about it.
+The groups are stacked from top to bottom as below. Every row is centred on
+the core's vertical centre line, and the matched groups are mirrored about
+it. A group of units longer than about 200 um is cut in order into several
+rows, so the row counts follow the netlists.
 
-| Row | Contents |
+| Group | Contents |
 |---|---|
-| 1 | Miller cmim and rppd nulling resistors, sense bypasses and rhigh sense resistors, degeneration in the middle |
-| 2 | stage-2 loads, top sources, PMOS cascodes, catch devices, CMFB pair |
-| 3, 4 | the pair tails and the CMFB tails, A and B alternating |
-| 5, 6 | pairs A and B in one 2-D common centroid, a shorted dummy at each end |
-| 7 | folding sinks, the two summing nodes interdigitated, dummies at the ends (long rows fold into more rows) |
-| 8 | cmc sinks with the CMFB diodes, NMOS cascodes, stage 2 and clamps, control devices at the ends |
+| passives | Miller cmim and rppd nulling resistors, sense bypasses and rhigh sense resistors, degeneration in the middle |
+| PMOS loads | stage-2 loads, top sources, PMOS cascodes, catch devices, CMFB pair, small PMOS control devices |
+| tails | the pair tails, A and B alternating, with the CMFB tail pairs and the replica source in the middle of the shortest rows |
+| pairs | pairs A and B in one 2-D common centroid over two rows, a shorted dummy at each end |
+| sinks | folding sinks, the two summing nodes interdigitated, dummies at the ends of every row |
+| cmc sinks | cmc sinks interleaved with the CMFB diodes, then the cmc replica, dummies at the ends |
+| NMOS cascodes | NMOS cascodes, stage 2 and clamps, small NMOS control devices at the ends |
 
 Each pair unit sits in its own n-well, tied with metal to its pair's common
 source. The CMFB pair devices have their own wells on their sources too, and
@@ -38,10 +41,11 @@ through a contacted poly bar to a second band above the row. A net that
 appears in more than one band, and every port, gets a vertical Metal1 trunk
 in the channel on the left. Supplies never use those tracks. They drop
 through via stacks onto Metal3 rails below each row and over each row's tap
-strip, and the rails meet Metal4 and Metal5 straps over the channel. A
-substrate-tie ring surrounds the core, and every NMOS row has a substrate
-strip of its own. Ports are labelled on their trunks, and vdd and vss on
-their Metal4 straps.
+strip, and the rails meet Metal4 and Metal5 straps over the channel. Where
+the row below has a single tap strip on the same supply, a row's supply pins
+land on that strip instead of a rail of their own. A substrate-tie ring
+surrounds the core, and every NMOS row has a substrate strip of its own.
+Ports are labelled on their trunks, and vdd and vss on their Metal4 straps.
 
 ## Checks
 
