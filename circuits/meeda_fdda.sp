@@ -97,8 +97,8 @@ xmskc2f x2 cmc vss vss sg13_lv_nmos w=26u l=4u ng=4 as=5.915p ad=5.915p ps=34.32
 
 * Cascodes, 10 uA branch
 * NMOS l=4u for the loop gain; top sources are vbp diode units
-xmnc1 y1 vbnc x1 vss sg13_lv_nmos w=64u l=4u ng=8 as=13.46p ad=13.46p ps=77.1u pd=77.1u
-xmnc2 y2 vbnc x2 vss sg13_lv_nmos w=64u l=4u ng=8 as=13.46p ad=13.46p ps=77.1u pd=77.1u
+xmnc1 y1 vbnc x1 vss sg13_lv_nmos w=64u l=4u ng=8 as=13.36p ad=13.36p ps=75.34u pd=75.34u
+xmnc2 y2 vbnc x2 vss sg13_lv_nmos w=64u l=4u ng=8 as=13.36p ad=13.36p ps=75.34u pd=75.34u
 xmpc1 y1 vbpc t1 vdd sg13_lv_pmos w=19u l=0.5u ng=2 as=5.04p ad=5.04p ps=29.56u pd=29.56u
 xmpc2 y2 vbpc t2 vdd sg13_lv_pmos w=19u l=0.5u ng=2 as=5.04p ad=5.04p ps=29.56u pd=29.56u
 xmtop1 t1 vbp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
