@@ -125,3 +125,21 @@ pSD 0.24 um apart against 0.31 um, so they now abut. The TopMetal1 strap enclose
 its TopVia1 by 0.39 um against 0.42 um and was lengthened by 0.1 um. The next
 run found M1.b notches where our own ring metal was drawn 0.1 um inside the
 PCells' metal, so it now covers the strips' metal whole.
+
+Short port trunks under the Metal1 minimum area
+-----------------------------------------------
+
+With the track pitch cut from 0.6 to 0.45 um and the trunks narrowed to
+0.22 um, ``signoff run signoff/meeda_core.toml --only drc`` found M1.d on the
+trunks of ports that meet only one band, which were 0.22 by 0.4 um
+(0.088 um2 against 0.09). Every trunk now runs 0.3 um past its last track.
+
+Core area above its target
+--------------------------
+
+With the frozen stage-1 sizes the drawn core measures 65,634 um2 in LVS
+(``signoff run signoff/meeda_core.toml``), against a target of 40,000 um2.
+The devices alone, dummies included, cover about 28,300 um2, of which the
+sixteen l=7u tails take about 8,300 um2, so the target cannot be reached by
+tighter wiring. Balancing the tail rows, a 0.45 um track pitch and supply pins
+landed on the tap strip below brought the core down from 92,413 um2.
