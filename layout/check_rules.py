@@ -12,8 +12,6 @@ ACTIV, PSD, NWELL = (1, 0), (14, 0), (31, 0)
 METALS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
           "TopMetal2": (134, 0)}
 
-LATCHUP_UM = 20.0
-
 # (wider than, parallel run above, least space) in um, for each metal
 NORMAL = [(0.39, 1.0, 0.24), (10.0, 10.0, 0.6)]
 SPACING = {"Metal1": [(0.3, 1.0, 0.22), (10.0, 10.0, 0.6)], "Metal2": NORMAL, "Metal3": NORMAL,
