@@ -50,7 +50,7 @@ xmdnc3 vbnc vbnc na vss sg13_lv_nmos w=40u l=4u ng=5 as=8.8p ad=8.8p ps=50.2u pd
 
 * Catch bias, a PMOS diode near 0.5 V that tracks the pair's threshold
 * well at its own source like pair B; the switch under it opens the path in power-down
-xmdc vbc nc nc vbc sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmdc vbc nc nc vbc sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmswc nc on vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Power-down: iref to vss, PMOS lines to vdd, NMOS lines to vss
