@@ -106,3 +106,86 @@ source through the same inverter pair. The difference is short-circuit current
 in the clocked synchroniser flops and the clock gate. The bench keeps the
 pulse source, and the sensitivity is listed as open. Gating the synchroniser's
 clock with en as well would remove it.
+
+Finger width moved the vbn mirror by 12 %
+-----------------------------------------
+
+With the sinks as 9 um fingers and the vbn diode as 6.43 um fingers at the
+same current per um, the sinks carried 0.424 uA/um against the diode's
+0.379 uA/um, and the output common mode sat 47 mV high at ff_hot
+(``signoff sim signoff/meeda.toml op --corner ff_hot --at incm=0.1``). The
+model's narrow-width effect at l=2u is that large. The vbn diode, the vbnc
+stack, the CMFB diodes and the cmc replica now use the sinks' own unit.
+
+Catch devices leaked out of pair B
+----------------------------------
+
+With 40 uA per input device, pair B's common source rose to 0.67 V at
+ff_hot while vbc stayed at 0.42 V, and the two catch devices took 4.1 uA of
+pair B's 80 uA (same run as above). That current is lost to pair B's gm, so
+it raises the gain. A narrower vbc diode cut it to 0.38 uA, which still left
+the gain at ff_hot 0.4 % high (``gain_cm``), and then the amplifier
+latched with both outputs near vdd at ss_cold, in a scratch copy of the
+startup deck with the bias already settled at the start: pair B's tail fell
+into triode before the catch devices conducted. The catch devices now sit in
+the tails' well at vdd, so that their threshold is raised while sb is at its
+operating point, and the vbc diode is w=8u. The leakage is 0.014 to
+0.07 uA at ff_hot and the latch is gone at every corner.
+
+Pair A loses gm near its saturation edge
+----------------------------------------
+
+With pair A 76 mV from saturation at an input common mode of 0.10 V, the
+gain was still 10.79 V/V at tt against 10.96 V/V at 0.40 V
+(``signoff sim signoff/meeda.toml gain_cm --corner tt``). The op bench
+showed pair A at a gm/ID 1.9 % below pair B's, and a scratch sweep of the
+pair unit showed that the model's gm/ID keeps rising by about 1 % per
+100 mV of drain voltage up to 0.45 V. The gain at 0.10 V therefore depends
+on pair A's drain voltage (about 0.19 V), not only on its margin. Longer
+sinks, which sit lower on vbn, and a loop gain raised to 48 dB brought the
+low end to 10.82 to 10.87 V/V. The summing nodes follow vbn, which tracks the
+sinks' gate voltage rather than their saturation voltage, so at tt and ss
+the sinks sit 110 to 210 mV from saturation where 30 mV would do, and pair A
+gets none of that.
+
+DC loop gain read above the dominant pole
+-----------------------------------------
+
+The stb bench read the DC loop gain at 10 kHz, close to the dominant pole
+near 15 kHz, and reported 1 dB too little
+(``signoff sim signoff/meeda.toml stb --corner ff_hot``, 41.9 against
+42.9 dB). The sweeps now start at 10 Hz.
+
+Loop gain short at ff_hot
+-------------------------
+
+The first redesign gave a DC differential loop gain of 42.9 dB at ff_hot
+(same run). Each summing node saw 59 uS from the eighteen sink units, whose
+Early voltage is only 1.5 V at l=2u and a drain voltage of 0.2 V, and stage 2
+at l=0.13u has 70 uS of its own output conductance beside the divider's
+91 uS. Sinks at l=4u, stage 2 at 90 uA and input pair units of w=120u give
+48.1 dB.
+
+More of each sink on cmc
+------------------------
+
+Ten of eighteen sink units on cmc would let the CMFB clear the stuck-high
+state without the catch devices, but the larger cmc gate dropped the
+common-mode phase margin to 34 deg at ff_hot
+(``signoff sim signoff/meeda.toml stb --corner ff_hot``). The degeneration
+needed to restore 58 deg left the loop so little DC gain that the static
+output common-mode error spread over 31 mV across the corners (op at each
+corner). The split stays at twelve units on vbn and six on cmc.
+
+Heavier bias lines slow the start-up
+------------------------------------
+
+With the wider sinks and the longer tails, vbp carries about 10,800 um2 of
+gate and vbn about 2,700 um2, against about 4,000 um2 and 500 um2 in the first
+cut. With the first cut's bias bank, the startup row reads 370 to 734 mV at
+1.1 us (``signoff sim signoff/meeda.toml startup --corner ss_hot``), and the
+common mode settles to its static error only after 2 to 3 us. Tails at l=8u
+made it worse: at ff_hot vbn had reached only 71 of its 176 mV at 1.1 us.
+A scratch copy of the startup deck with bias_en high from the start gives
+2.5 to 16.2 mV at 1.0 us, so the core itself settles in time. The start-up
+boost in the bias bank is what closes this row.

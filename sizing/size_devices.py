@@ -1,28 +1,65 @@
 #!/usr/bin/env python3
-"""Size the Meeda core and bias devices from the gm/ID tables and print one row per device."""
+"""Size the Meeda core units from the gm/ID tables and print the sizing and budget tables."""
 import csv
 import math
+import re
 import sys
 from pathlib import Path
 
-TABLES = Path(__file__).resolve().parent / "tables"
+ROOT = Path(__file__).resolve().parent.parent
+TABLES = ROOT / "sizing" / "tables"
+CIRCUITS = ROOT / "circuits"
+BLOCKS = ["meeda_fdda", "meeda_cmfb", "meeda_bias"]
 
 # kit figures used by the budgets
 A_VT_NMOS = 3.9e-3   # V um, threshold mismatch per device
 A_VT_PMOS = 2.2e-3
 BOLTZMANN = 1.380649e-23
-GAMMA = 1.4          # thermal noise factor of the kit model at l=1u, weak inversion
+GAMMA = 1.4          # thermal noise factor of the kit model at l=1u
+GAMMA_SINK = 0.7     # long NMOS near weak inversion, about n/2
 FINGER_MAX_UM = 10.0  # a wider single finger loses current in the model's width binning
 Z1_UM, Z2_UM = 0.34, 0.38  # the kit's diffusion lengths, outer and shared
+GATE_CAP = 5e-15     # F/um2, gate capacitance in saturation, for the line loads
+LONGEST_TABLE_UM = 4.0
 
-# budgets
-GM1_SS_HOT = 0.55e-3      # S, input device at ss_hot
+# operating points
 TEMP_SS_HOT = 358.15
 TEMP_TABLE = 300.15
-OFFSET_PAIRS = 0.6e-3     # V, input-referred sigma for the four input devices
-OFFSET_SINKS = 0.6e-3     # V, main and cmc-controlled sinks together
 CC = 2.5e-12
 BETA = 1 / 11
+VDD_TT = 1.2
+BIAS_BANK_UA = 60.0  # vbp diode, vbpc, vbn, vbnc and vbc generators
+
+# Units. Each one is sized from a target at 27 C: a gm/ID, or the vbp diode's current
+# per square for the devices that share its gate, and rounded to whole fingers.
+UNITS = [
+    # name, kind, current A, l um, fingers, target, value, role
+    ("pair", "p", 10e-6, 1.0, 12, "gm_id", 24.2, "input pair unit, 4 per device, also pair B"),
+    ("tail", "p", 10e-6, 7.0, 7, "per_square", 1.0e-6, "pair tail unit, 8 per pair"),
+    ("vbp10", "p", 10e-6, 4.0, 4, "per_square", 1.0e-6, "vbp diode unit: top, CMFB tail, replica"),
+    ("load", "p", 45e-6, 2.0, 9, "per_square", 1.0e-6, "stage-2 load unit, 2 per side"),
+    ("pcas", "p", 10e-6, 0.5, 2, "gm_id", 17.6, "stage-1 PMOS cascode"),
+    ("cpair", "p", 30e-6, 0.5, 8, "gm_id", 19.5, "CMFB pair device"),
+    ("sink", "n", 5e-6, 4.0, 4, "gm_id", 19.9, "folding sink unit, near IC 1"),
+    ("ncas", "n", 10e-6, 4.0, 8, "gm_id", 21.0, "stage-1 NMOS cascode"),
+    ("ncas_rep", "n", 10e-6, 4.0, 5, "gm_id", 18.5, "vbnc cascode replica, denser than ncas"),
+    ("stage2", "n", 90e-6, 0.13, 2, "gm_id", 14.9, "stage-2 NMOS, short channel"),
+]
+
+# netlist devices that hold each unit
+HOLDERS = {
+    "pair": [("meeda_fdda", r"xm[ab]\d[a-d]")],
+    "tail": [("meeda_fdda", r"xmt[ab]\d")],
+    "vbp10": [("meeda_fdda", r"xmtop\d"), ("meeda_cmfb", r"xmt[12][a-c]|xmrs"), ("meeda_bias", r"xmdp\d")],
+    "load": [("meeda_fdda", r"xml[pn]\d")],
+    "pcas": [("meeda_fdda", r"xmpc\d")],
+    "cpair": [("meeda_cmfb", r"xmc[12]")],
+    "sink": [("meeda_fdda", r"xmskc?[12][a-l]"), ("meeda_cmfb", r"xm(cd|rd)\d|xmrep\d"),
+             ("meeda_bias", r"xmdn\d|xmdnc[12]")],
+    "ncas": [("meeda_fdda", r"xmnc\d")],
+    "ncas_rep": [("meeda_bias", r"xmdnc3")],
+    "stage2": [("meeda_fdda", r"xm2[pn]")],
+}
 
 
 def load(device):
@@ -37,27 +74,39 @@ def load(device):
     return table
 
 
-def at_gm_id(table, length, gm_id):
-    """Interpolate a table row at the given gm/ID on the strong-inversion side of the peak."""
-    if length not in table:
-        sys.exit(f"no table for l = {length} um")
-    rows = table[length]
-    peak = max(range(len(rows)), key=lambda i: rows[i]["gm_id"])
-    rows = rows[peak:]
+def interpolate(rows, key, value):
     for lower, upper in zip(rows, rows[1:]):
-        if lower["gm_id"] >= gm_id >= upper["gm_id"]:
-            t = (lower["gm_id"] - gm_id) / (lower["gm_id"] - upper["gm_id"])
-            return {key: lower[key] + t * (upper[key] - lower[key]) for key in lower}
-    sys.exit(f"gm/ID {gm_id} out of range at l = {length} um")
+        if min(lower[key], upper[key]) <= value <= max(lower[key], upper[key]) and lower[key] != upper[key]:
+            t = (value - lower[key]) / (upper[key] - lower[key])
+            return {name: lower[name] + t * (upper[name] - lower[name]) for name in lower}
+    sys.exit(f"{key} = {value} out of range")
 
 
-def at_vgs(table, length, vgs):
-    rows = table[length]
-    for lower, upper in zip(rows, rows[1:]):
-        if lower["vgs"] <= vgs <= upper["vgs"]:
-            t = (vgs - lower["vgs"]) / (upper["vgs"] - lower["vgs"])
-            return {key: lower[key] + t * (upper[key] - lower[key]) for key in lower}
-    sys.exit(f"vgs {vgs} out of range at l = {length} um")
+def table_rows(table, length):
+    """Rows for a length; a longer device than the sweep takes the longest one per square."""
+    if length in table:
+        return table[length], 1.0
+    if length > LONGEST_TABLE_UM:
+        return table[LONGEST_TABLE_UM], LONGEST_TABLE_UM / length
+    sys.exit(f"no table for l = {length} um")
+
+
+def point_at_density(table, length, density):
+    """Table row at a current per um of width."""
+    rows, scale = table_rows(table, length)
+    return interpolate(rows, "id_ua_per_um", density / scale * 1e6)
+
+
+def width_from_target(table, current, length, target, value):
+    """Width for a gm/ID on the strong-inversion side of the peak, or for a current per square."""
+    rows, scale = table_rows(table, length)
+    if target == "gm_id":
+        peak = max(range(len(rows)), key=lambda i: rows[i]["gm_id"])
+        point = interpolate(rows[peak:], "gm_id", value)
+        density = point["id_ua_per_um"] * 1e-6 * scale
+    else:
+        density = value / length
+    return current / density
 
 
 def junctions(width_um, fingers):
@@ -67,127 +116,131 @@ def junctions(width_um, fingers):
     return area, perimeter
 
 
-class Device:
-    def __init__(self, name, role, kind, current, length, width, fingers, units, point):
-        self.name, self.role, self.kind = name, role, kind
-        self.current, self.length, self.width = current, length, width
-        self.fingers, self.units, self.point = fingers, units, point
+def read_netlists():
+    """Every MOS of the three blocks: name, nodes, model and parameters."""
+    devices = []
+    for block in BLOCKS:
+        text = (CIRCUITS / f"{block}.sp").read_text()
+        for line in text.splitlines():
+            fields = line.split()
+            if not fields or not fields[0].startswith("x") or len(fields) < 6:
+                continue
+            if not fields[5].startswith("sg13_lv_"):
+                continue
+            params = dict(field.split("=") for field in fields[6:])
+            devices.append({"block": block, "name": fields[0], "nodes": fields[1:5],
+                            "model": fields[5], "params": params})
+    return devices
 
-    def area(self):
-        return self.width * self.length * self.units
 
-    def row(self):
-        area, perimeter = junctions(self.width, self.fingers)
-        return (f"{self.name:10s} {self.role:34s} {self.current * 1e6:7.1f} {self.point['gm_id']:6.1f} "
-                f"{self.point['vgs']:5.2f} {self.width:7.1f} {self.length:5.2f} {self.fingers:3d} {self.units:3d} "
-                f"{area:6.2f} {perimeter:6.2f}")
-
-
-def unit_device(name, role, kind, table, current, length, gm_id, width=None, fingers=None, units=1):
-    """One repeated unit of the given current; width from gm/ID unless given."""
-    point = at_gm_id(table, length, gm_id) if width is None else None
-    if width is None:
-        width = current / units / (point["id_ua_per_um"] * 1e-6)
-        fingers = max(1, math.ceil(width / FINGER_MAX_UM - 1e-9))
-        width = round(width / fingers * 2) / 2 * fingers
-    density = current / units / width * 1e6
-    point = min(table[length], key=lambda row: abs(row["id_ua_per_um"] - density))
-    return Device(name, role, kind, current, length, width, fingers, units, point)
+def micro(text):
+    scale = {"u": 1.0, "p": 1.0, "n": 1e-3}
+    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text) * 1e6
 
 
 def main():
-    nmos, pmos = load("sg13_lv_nmos"), load("sg13_lv_pmos")
-    devices = []
+    tables = {"n": load("sg13_lv_nmos"), "p": load("sg13_lv_pmos")}
+    devices = read_netlists()
+    failures = []
 
-    # input pairs, gm from the bandwidth, area from the offset
-    gm_id_hot = GM1_SS_HOT / 30e-6
-    gm_id_table = gm_id_hot * TEMP_SS_HOT / TEMP_TABLE
-    sigma_device = OFFSET_PAIRS / 2
-    area_pair = (A_VT_PMOS / sigma_device) ** 2
-    print(f"input device: gm/ID {gm_id_table:.1f} at 27 C for {gm_id_hot:.1f} at ss_hot, "
-          f"WL >= {area_pair:.0f} um2 for {OFFSET_PAIRS * 1e3:.1f} mV from the pairs")
-    # l=1u: the model's thermal noise is 1.8 times 4kT gm at l=0.5u and 1.4 times at l=1u
-    pair = unit_device("ma1..mb2", "input pair device (4 units)", "p", pmos, 30e-6, 1.0, None,
-                       width=80, fingers=8, units=4)
-    devices.append(pair)
+    print("Units, sized at 27 C and rounded to whole fingers of at most 10 um")
+    print(f"{'unit':9s} {'role':42s} {'I uA':>6s} {'L um':>5s} {'W table':>8s} {'W net':>6s} {'ng':>3s} "
+          f"{'gm/ID':>6s} {'vgs':>5s} {'vdsat':>6s} {'count':>5s}")
+    points, areas = {}, {}
+    for name, kind, current, length, fingers, target, value, role in UNITS:
+        width = width_from_target(tables[kind], current, length, target, value)
+        width = math.ceil(width / fingers * 2 - 1e-9) / 2 * fingers
+        if width / fingers > FINGER_MAX_UM + 1e-9:
+            failures.append(f"{name}: finger of {width / fingers:.2f} um")
+        holders = [device for device in devices for block, pattern in HOLDERS[name]
+                   if device["block"] == block and re.fullmatch(pattern, device["name"])]
+        if not holders:
+            failures.append(f"{name}: no device in the netlists")
+            continue
+        net_width = {micro(device["params"]["w"]) for device in holders}
+        net_length = {micro(device["params"]["l"]) for device in holders}
+        net_fingers = {int(device["params"]["ng"]) for device in holders}
+        if len(net_width | {0}) != 2 or net_length != {length} or net_fingers != {fingers}:
+            failures.append(f"{name}: the netlists hold w {sorted(net_width)} l {sorted(net_length)} "
+                            f"ng {sorted(net_fingers)}")
+        net = min(net_width)
+        if abs(net - width) > 0.1 * width:
+            failures.append(f"{name}: netlist width {net} um against {width} um from the table")
+        point = point_at_density(tables[kind], length, current / net)
+        points[name] = point
+        areas[name] = net * length
+        for device in holders:
+            area, perimeter = junctions(net, fingers)
+            for key, expected in (("as", area), ("ad", area), ("ps", perimeter), ("pd", perimeter)):
+                if abs(micro(device["params"][key]) - expected) > 0.01 * expected + 0.005:
+                    failures.append(f"{device['block']}.{device['name']}: {key} differs from {expected:.4g}")
+        print(f"{name:9s} {role:42s} {current * 1e6:6.1f} {length:5.2f} {width:8.1f} {net:6.1f} {fingers:3d} "
+              f"{point['gm_id']:6.1f} {point['vgs']:5.2f} {point['vdsat']:6.3f} {len(holders):5d}")
 
-    # PMOS current sources on vbp: one unit, long for the tails' Early voltage
-    devices += [
-        unit_device("mta, mtb", "pair tail (6 units)", "p", pmos, 60e-6, 4.0, 11.5, width=40, fingers=4, units=6),
-        unit_device("mtop", "stage-1 top source", "p", pmos, 15e-6, 4.0, 11.5, width=60, fingers=6),
-        unit_device("mload", "stage-2 load (L=2, same vbp)", "p", pmos, 50e-6, 2.0, 11.5, width=50, fingers=5, units=2),
-        unit_device("mpc", "stage-1 PMOS cascode", "p", pmos, 15e-6, 0.5, 15.5),
-        unit_device("mcatch", "pair B catch, 30 uA when caught", "p", pmos, 30e-6, 0.5, 10.0),
-    ]
+    # lines and their gate loads
+    print("\nGate area on each bias line (um2) and its estimated load")
+    for line in ["vbp", "vbpc", "vbn", "vbnc", "cmc", "vbc"]:
+        area = sum(micro(device["params"]["w"]) * micro(device["params"]["l"])
+                   for device in devices if device["nodes"][1] == line)
+        print(f"  {line:5s} {area:8.0f} um2  {area * GATE_CAP * 1e12:6.1f} pF")
 
-    # NMOS sinks: main part on vbn, cmc part on its own shorter devices
-    devices += [
-        unit_device("msink", "sink on vbn (10 units)", "n", nmos, 50e-6, 4.0, 12.0, width=6, fingers=1, units=10),
-        unit_device("msinkc", "sink on cmc (5 units)", "n", nmos, 25e-6, 2.0, None, width=3.5, fingers=1, units=5),
-        unit_device("mnc", "stage-1 NMOS cascode", "n", nmos, 15e-6, 1.0, 16.0),
-        unit_device("m2", "stage-2 NMOS, short channel", "n", nmos, 50e-6, 0.13, None, width=4, fingers=1),
-    ]
-
-    # CMFB pair
-    devices.append(unit_device("mc1, mc2", "CMFB pair device", "p", pmos, 10e-6, 1.0, None, width=40, fingers=4))
-
-    print(f"{'device':10s} {'role':34s} {'I uA':>7s} {'gm/ID':>6s} {'vgs':>5s} {'W um':>7s} {'L um':>5s} "
-          f"{'ng':>3s} {'un':>3s} {'AS/u':>6s} {'PS/u':>6s}")
-    for device in devices:
-        print(device.row())
-
-    # budgets from the chosen sizes
-    by_name = {device.name: device for device in devices}
-    gm1 = pair.point["gm_id"] * 30e-6
-    sink, sinkc, top = by_name["msink"], by_name["msinkc"], by_name["mtop"]
-    gm_sink = sink.point["gm_id"] * sink.current
-    gm_sinkc = sinkc.point["gm_id"] * sinkc.current
-    gm_top = top.point["gm_id"] * top.current
-    sigma_pair = A_VT_PMOS / math.sqrt(pair.area())
-    sigma_sink = A_VT_NMOS / math.sqrt(sink.area())
-    sigma_sinkc = A_VT_NMOS / math.sqrt(sinkc.area())
-    sigma_top = A_VT_PMOS / math.sqrt(top.area())
+    # offset, input-referred, from the units
+    pair, sink, top = points["pair"], points["sink"], points["vbp10"]
+    gm1 = 4 * pair["gm_id"] * 10e-6
+    gm_sink = 18 * sink["gm_id"] * 5e-6
+    gm_top = top["gm_id"] * 10e-6
+    sigma_pair = A_VT_PMOS / math.sqrt(4 * areas["pair"])
+    sigma_sink = A_VT_NMOS / math.sqrt(18 * areas["sink"])
+    sigma_top = A_VT_PMOS / math.sqrt(areas["vbp10"])
     offsets = {
         "pairs": 2 * sigma_pair,
-        "sinks on vbn": math.sqrt(2) * sigma_sink * gm_sink / gm1,
-        "sinks on cmc": math.sqrt(2) * sigma_sinkc * gm_sinkc / gm1,
+        "sinks": math.sqrt(2) * sigma_sink * gm_sink / gm1,
         "top sources": math.sqrt(2) * sigma_top * gm_top / gm1,
     }
     total = math.sqrt(sum(value ** 2 for value in offsets.values()))
-    print("\noffset sigma, input-referred (mV)")
+    print("\nOffset sigma, input-referred at 27 C (mV)")
     for name, value in offsets.items():
         print(f"  {name:14s} {value * 1e3:5.2f}")
     print(f"  {'total':14s} {total * 1e3:5.2f}")
 
+    # thermal noise at ss_hot
     four_kt = 4 * BOLTZMANN * TEMP_SS_HOT
     gm1_hot = gm1 * TEMP_TABLE / TEMP_SS_HOT
+    gm_sink_hot = gm_sink * TEMP_TABLE / TEMP_SS_HOT
     noise = {
         "input devices": 4 * four_kt * GAMMA / gm1_hot,
-        "sinks": 2 * four_kt * GAMMA * (gm_sink + gm_sinkc) / gm1_hot ** 2,
+        "sinks": 2 * four_kt * GAMMA_SINK * gm_sink_hot / gm1_hot ** 2,
         "top sources": 2 * four_kt * GAMMA * gm_top / gm1_hot ** 2,
         "divider": four_kt * 2 * (10e3 * 1.1 / 11 * 1.1),
     }
-    print("\nthermal noise at ss_hot, input-referred (nV/rtHz)")
+    print("\nThermal noise at ss_hot, input-referred (nV/rtHz)")
     for name, value in noise.items():
         print(f"  {name:14s} {math.sqrt(value) * 1e9:5.1f}")
     print(f"  {'total':14s} {math.sqrt(sum(noise.values())) * 1e9:5.1f}")
 
     crossover = BETA * gm1_hot / (2 * math.pi * CC * 1.1)
-    print(f"\ndifferential crossover at ss_hot, Cc {CC * 1e12:.1f} pF +10 %: {crossover / 1e6:.2f} MHz "
+    print(f"\nDifferential crossover at ss_hot, first order, Cc {CC * 1e12:.1f} pF +10 %: {crossover / 1e6:.2f} MHz "
           f"(gm1 {gm1_hot * 1e3:.2f} mS)")
 
-    # common-mode loop: degenerated CMFB pair into a 2:5 mirror per side
-    cmfb = by_name["mc1, mc2"]
-    gm_cmfb = cmfb.point["gm_id"] * cmfb.current
-    ratio = 2.5
-    degeneration = 20e3
-    loop_gm = ratio * gm_cmfb / (2 + gm_cmfb * degeneration)
-    print(f"common-mode crossover, {degeneration / 1e3:.0f} kOhm degeneration: "
-          f"{loop_gm / (2 * math.pi * CC) / 1e6:.2f} MHz (undegenerated "
-          f"{ratio * gm_cmfb / 2 / (2 * math.pi * CC) / 1e6:.1f} MHz)")
-    cmc_area = 2.4 * sinkc.area()
-    cmc_pole = sinkc.point["gm_id"] * 10e-6 / (2 * math.pi * (cmc_area * 9e-15 + 50e-15))
-    print(f"cmc pole, {cmc_area:.0f} um2 of gate: {cmc_pole / 1e6:.0f} MHz")
+    # branch currents at typical
+    branches = [
+        ("bias bank", BIAS_BANK_UA),
+        ("pair A tail, pair B tail", 2 * 8 * 10.0),
+        ("stage 1 top sources", 2 * 10.0),
+        ("stage 2", 2 * 2 * 45.0),
+        ("CMFB", 2 * 3 * 10.0),
+    ]
+    print("\nBranch currents at typical (uA)")
+    for name, value in branches:
+        print(f"  {name:26s} {value:6.0f}")
+    supply = sum(value for _, value in branches)
+    print(f"  {'total':26s} {supply:6.0f}  ({supply * VDD_TT * 1e-3:.2f} mW at {VDD_TT} V)")
+
+    if failures:
+        print("\nSizing does not match the netlists:")
+        for failure in failures:
+            print(f"  {failure}")
+        sys.exit(1)
 
 
 if __name__ == "__main__":
