@@ -226,3 +226,14 @@ made it worse: at ff_hot vbn had reached only 71 of its 176 mV at 1.1 us.
 A scratch copy of the startup deck with bias_en high from the start gives
 2.5 to 16.2 mV at 1.0 us, so the core itself settles in time. The start-up
 boost in the bias bank is what closes this row.
+
+Ring contacts at the corners
+----------------------------
+
+After the catch devices moved into the tails' well, the core grew by a
+fraction of a micron and ``signoff run signoff/meeda_core.toml --only drc``
+found twelve Cnt.b errors (0.16 um against 0.18 um) where the substrate ring's
+side strips abut its top and bottom strips. The ptap1 PCells place their
+contacts from the strip's length, so at those lengths the end contacts of the
+two strips came too close. The ring is now drawn on whole microns, and the same
+run is clean.

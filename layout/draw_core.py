@@ -2,6 +2,7 @@
 """Draw meeda_core as a common-centroid unit array and write build/gds/meeda_core.gds."""
 import argparse
 import math
+import math
 import os
 import re
 import sys
@@ -529,7 +530,9 @@ def build(rows, kit, ports, top):
     bottom = min(row.y - row.depth for row in rows) - 1.0
     straps = {"vdd": (channel_left + 0.5, channel_left + 3.5), "vss": (channel_left + 5.0, channel_left + 8.0)}
     ring_left = min(channel_left, straps["vdd"][0]) - 2.0
-    ring = (ring_left, bottom - 2.0, right + 1.5, core_top + 2.0)
+    # Whole-micron ring. With the fractional lengths of one revision, the ptap1 PCells put
+    # the side strips' end contacts 0.16 um from the corner strips' (Cnt.b asks 0.18 um).
+    ring = (math.floor(ring_left), math.floor(bottom - 2.0), math.ceil(right + 1.5), math.ceil(core_top + 2.0))
     for net, (x0, x1) in straps.items():
         drawing.box(METAL[4], x0, ring[1], x1, ring[3])
         drawing.box(METAL[5], x0, ring[1], x1, ring[3])
