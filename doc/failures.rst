@@ -237,3 +237,9 @@ side strips abut its top and bottom strips. The ptap1 PCells place their
 contacts from the strip's length, so at those lengths the end contacts of the
 two strips came too close. The ring is now drawn on whole microns, and the same
 run is clean.
+
+2.5 to 16.2 mV at 1.0 us, so the core itself settles in time. The same
+lines slow the wake-up at tt from 1.01 to 1.89 us
+(``signoff sim signoff/meeda.toml wakeup --corner tt``), which still meets
+its limit with little to spare. The start-up boost in the bias bank is what
+closes the startup row.
