@@ -224,8 +224,11 @@ cut. With the first cut's bias bank, the startup row reads 370 to 734 mV at
 common mode settles to its static error only after 2 to 3 us. Tails at l=8u
 made it worse: at ff_hot vbn had reached only 71 of its 176 mV at 1.1 us.
 A scratch copy of the startup deck with bias_en high from the start gives
-2.5 to 16.2 mV at 1.0 us, so the core itself settles in time. The start-up
-boost in the bias bank is what closes this row.
+2.5 to 16.2 mV at 1.0 us, so the core itself settles in time. The same
+lines slow the wake-up at tt from 1.01 to 1.89 us
+(``signoff sim signoff/meeda.toml wakeup --corner tt``), which still meets
+its limit with little to spare. The start-up boost in the bias bank is what
+closes the startup row.
 
 Ring contacts at the corners
 ----------------------------
@@ -237,9 +240,3 @@ side strips abut its top and bottom strips. The ptap1 PCells place their
 contacts from the strip's length, so at those lengths the end contacts of the
 two strips came too close. The ring is now drawn on whole microns, and the same
 run is clean.
-
-2.5 to 16.2 mV at 1.0 us, so the core itself settles in time. The same
-lines slow the wake-up at tt from 1.01 to 1.89 us
-(``signoff sim signoff/meeda.toml wakeup --corner tt``), which still meets
-its limit with little to spare. The start-up boost in the bias bank is what
-closes the startup row.
