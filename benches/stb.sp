@@ -1,6 +1,7 @@
 * Meeda loop stability, Tian probe at the outputs, differential and common mode
-.include $ROOT/circuits/meeda.sp
 .include $ROOT/circuits/meeda_core.sp
+.include $ROOT/circuits/meeda_bias.sp
+.include $ROOT/circuits/meeda_gain.sp
 
 * supplies and bench references
 vdd vdd 0 {vdd}
@@ -17,11 +18,10 @@ vincm incm 0 0.25
 rsp incm inp 1k
 rsn incm inn 1k
 
-* The analog top is wired here from its cells, as in meeda and meeda_core, because both
-* loops close through the FDDA outputs inside them. The probe sits between the FDDA
-* outputs (ap, an) and everything they drive (outp, outn).
-xfdda vdd 0 inp inn fbp fbn ap an cmc vbp vbpc vbn vbnc vbc bias_en meeda_fdda
-xcmfb vdd 0 outp outn vcm cmc vbp vbn cmfb_en meeda_cmfb
+* The analog top is wired here from its cells, because the probe sits between the
+* core's outputs (ap, an) and everything they drive (outp, outn): the gain network,
+* the load and the core's own CMFB sense taps. Both loops are broken there.
+xcore vdd 0 inp inn fbp fbn ap an outp outn vcm vbp vbpc vbn vbnc vbc bias_en cmfb_en meeda_core
 xbias vdd 0 iref bias_en vbp vbpc vbn vbnc vbc meeda_bias
 xgain vdd 0 outp outn fbp fbn vcm short_en meeda_gain
 

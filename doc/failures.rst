@@ -240,3 +240,16 @@ side strips abut its top and bottom strips. The ptap1 PCells place their
 contacts from the strip's length, so at those lengths the end contacts of the
 two strips came too close. The ring is now drawn on whole microns, and the same
 run is clean.
+
+Loop probe inside the extracted core
+------------------------------------
+
+The stb bench wired meeda_fdda and meeda_cmfb by hand so that its Tian probe
+sat between the FDDA outputs and the CMFB sense resistors. Once meeda_core runs
+extracted, those two subcircuits no longer exist in the simulation, and the
+bench stopped with "unknown subckt" (``signoff sim signoff/meeda.toml stb
+--corner ff_hot``). The CMFB sense taps are now ports of meeda_core (senp,
+senn), joined to outp and outn in the analog top, and the probe sits between
+the core's outputs and everything they drive. On the extracted core the
+common-mode phase margin at ff_hot reads 53.9 deg, against 56.3 deg on the
+schematic.
