@@ -96,3 +96,107 @@ before the first netlist, and no limit was eased.
      - minor
      - Table corrected.
      - rows slack_slow and slack_fast (not built yet, listed as pending)
+
+Second round, after the first cut
+=================================
+
+The first cut was then reviewed against its own simulations (the sign-off run
+of the landed circuit, single-bench runs at the corners and at the input
+common-mode ends) and by reading its netlists and waveforms. The revised plan
+was read once more by a reviewer with no part in it, who also worked one case
+from the specification's input range. R11 to R14 come from the runs, R15 to
+R19 from the reading. The first round had judged pair A's headroom over 0.10
+to 0.40 V sound, and R11 shows that it was not.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - At an input common mode of 0.10 V the DC gain was 10.65 V/V at ff_hot
+       and 10.77 at tt and ss_hot, below 10.78. Pair A's common source sat at
+       0.367 V and the summing nodes at 0.249 V at ff_hot, so pair A was 15 mV
+       into triode.
+     - serious
+     - Sinks widened to an inversion coefficient near 1 (saturation voltage
+       about 0.17 V), summing nodes near 0.19 V at ff_hot, stage 1 at 40 uA
+       per input device to hold the noise, pair A and the sinks at least
+       30 mV from saturation.
+     - gain_cm bench, own rows gain_cm_low and gain_cm_high at every corner;
+       op bench margins at 0.10 V, also at ff_hot with 1.08 V
+   * - R12
+     - The DC differential loop gain was 40 dB at ff_hot and 46 dB at
+       ss_cold, which alone takes 0.5 to 1 % off the gain.
+     - serious
+     - NMOS cascode at l=4u and stage 2 at 90 uA per side, for at least
+       48 dB at every corner.
+     - stb bench prints the DC loop gain at every corner
+   * - R13
+     - With the clock running in power-down the sequencer drew 0.38 uA at
+       tt against 0.03 uA with it stopped (0.77 against 0.35 uA at ff_hot),
+       and more with slow clock edges.
+     - serious
+     - en gates the clock in the first cell that it meets.
+     - pdown bench, row pd_current, clock running; one pdown run at ff_hot
+       with 2 ns clock edges, recorded
+   * - R14
+     - At wake-up the output common mode swung to 0.53 V and then 0.21 V
+       behind the shorts at tt, vcm carried 72 uA and the release was the
+       full 220 mV step. vbn followed vbp through a PMOS mirror, so the
+       sinks lagged the tails.
+     - serious
+     - NMOS lines fed from the NMOS reference side, a self-timed start-up
+       boost in the bias bank, cmc on its own replica while cmfb_en is low.
+     - wakeup bench prints the output common mode, vcm current and release
+       step before the shorts open; startup row; a recorded run with en
+       toggled during the sequence
+   * - R15
+     - With weakly inverted cmc sinks the cmc gate grows several times, and
+       the common-mode phase margin at ff_hot falls to about 41 to 49 deg.
+     - serious
+     - cmc diode 1:1 with each side's cmc sinks, cmc and vbn sinks of one
+       unit and length.
+     - stb bench, row cm_stability at every corner, extracted core
+   * - R16
+     - The branch table put the bias bank at 30 uA where it draws 60 uA, so
+       the revised power is 0.5 to 0.58 mW at tt.
+     - minor
+     - Table and power target corrected to 0.6 mW.
+     - wakeup bench, row power
+   * - R17
+     - With the clock gated by en, en rising while clk is high gives the
+       synchroniser a short first pulse as its first flop leaves reset. The
+       benches raised en 3 ns after a rising edge, so the wake-up figure
+       depended on that race. The stock flow would also time en.
+     - minor
+     - Timed runs raise en while clk is low, a separate run covers the race,
+       and the flow declares en asynchronous.
+     - wakeup bench; the recorded hazard run; the flow's constraints are not
+       built yet (listed as pending)
+   * - R18
+     - The whole-circuit transients needed a 0.25 ns step limit and about
+       ten minutes a corner, and they move to the extracted core.
+     - minor
+     - Cause found and noted among the design failures, one extracted pdown
+       corner timed before the layout's configuration was fixed.
+     - CI wall time in the README
+   * - R19
+     - At 0.10 V input the two tails differ by 0.25 V in drain voltage,
+       1.25 % of current at an Early voltage of 20 V.
+     - minor
+     - Tails of l=7u units.
+     - gain_cm rows; op bench prints the tails' Early voltage
+   * - R20
+     - The gain follows the pairs' current ratio, and the benches drove the
+       input at 0.25 V only, so a gain error at the ends of the 0.10 to
+       0.40 V range would pass every row. At ss_cold with 0.40 V in, tail A
+       sits within 50 mV of its headroom limit.
+     - serious
+     - A gated DC gain at input common modes of 0.10 and 0.40 V at every
+       corner (the same fix as R11).
+     - gain_cm rows at every corner
