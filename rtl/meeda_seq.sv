@@ -2,8 +2,8 @@
 // a two-flop synchroniser, then a counter on the gated 8 MHz clock releases the
 // bias, the common-mode feedback and the output shorts in turn, and finally
 // raises ready. en low clears every flop at once, which powers the amplifier
-// down with its outputs shorted. Only the synchroniser sees the free-running
-// clock in power-down.
+// down with its outputs shorted. en also gates the clock in the first cell that
+// it meets, so nothing toggles in power-down.
 
 `timescale 1ns / 1ps
 
@@ -20,6 +20,7 @@ module meeda_seq (
   localparam int unsigned OpenCycle = CmfbCycle + 2;
   localparam int unsigned ReadyCycle = OpenCycle + 8;
 
+  logic live_clk;
   logic enable_meta;
   logic enable_sync;
   logic gated_clk;
@@ -27,8 +28,20 @@ module meeda_seq (
   logic [3:0] count_next;
   logic shorts_open;
 
+  // Clock gate on en
+  // en on the bottom NMOS of the kit's and2, so that with en low the clock only
+  // moves gates and the cell draws no crossover current, whatever its edge rate.
+  // en rising while clk is high gives a short first pulse as the first flop
+  // leaves reset. That flop may then go either way, and the second flop, whose
+  // input is still low, resolves it.
+  sg13g2_and2_1 enable_gate (
+      .X(live_clk),
+      .A(clk),
+      .B(en)
+  );
+
   // Enable synchroniser
-  always_ff @(posedge clk or negedge en) begin
+  always_ff @(posedge live_clk or negedge en) begin
     if (!en) begin
       enable_meta <= 1'b0;
       enable_sync <= 1'b0;
@@ -42,7 +55,7 @@ module meeda_seq (
   // in normal operation as well as in power-down.
   sg13g2_lgcp_1 clock_gate (
       .GCLK(gated_clk),
-      .CLK (clk),
+      .CLK (live_clk),
       .GATE(enable_sync & ~ready)
   );
 
