@@ -1,4 +1,4 @@
-* meeda_bias: cascode-mirror bias bank from the 2.5 uA reference, with power-down gating
+* meeda_bias: cascode-mirror bias bank from the 2.5 uA reference, with start-up boost and power-down gating
 .subckt meeda_bias vdd vss iref bias_en vbp vbpc vbn vbnc vbc
 
 * Control buffers
@@ -8,35 +8,50 @@ xinvbn on off vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.
 xinvbp on off vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * Reference, stacked diodes
-* the cascode diode is short-channel so that it blocks with its gate at vss in power-down
+* the cascode diode is short-channel so that it blocks with its gate at vss in power-down;
+* l=2u units of 1.5 um fingers keep the nr line at an eighth of the first cut's gate area
 xmrc iref iref nr vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmr nr nr vss vss sg13_lv_nmos w=3u l=4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xmr nr nr vss vss sg13_lv_nmos w=1.5u l=2u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+
+* kick at bias_en that lifts nr most of the way to its level, which the 2.5 uA alone
+* would take about 100 ns to reach; the diode settles the rest in a few ns
+xckr nr on cap_cmim w=14u l=14u
 
 * NMOS mirror into the vbp diode, 20 uA
-* units of 4 x 2.5 uA; the cascode runs at twice the reference cascode's density, which
-* leaves it 40 mV more drain voltage with vbp near 0.53 V at ss_cold
-xmop1 np nr vss vss sg13_lv_nmos w=12u l=4u ng=4 as=2.73p ad=2.73p ps=16.82u pd=16.82u
-xmop2 np nr vss vss sg13_lv_nmos w=12u l=4u ng=4 as=2.73p ad=2.73p ps=16.82u pd=16.82u
-xmocp vbp iref np vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* vbp diode, 8 units of the FDDA tail unit, so the large vbp line charges in about 150 ns
+* two units on nb, the line of the boost sinks, under the same cascode bias, so that the
+* boost cell settles vbp on exactly the main branch's level
+xmop1 np nb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
+xmop2 np nb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
+xmocp vbp ncb np vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* vbp diode, 2 units of the FDDA tail unit
 xmdp1 vbp vbp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
 xmdp2 vbp vbp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
 
 * NMOS mirror into the vbpc diode, 10 uA
 * a series switch in place of a cascode: vbpc sits near 0.3 V at 1.08 V and leaves no room for one
-xmopc npc nr vss vss sg13_lv_nmos w=12u l=4u ng=4 as=2.73p ad=2.73p ps=16.82u pd=16.82u
+xmopc npc nr vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
 xmswpc vbpc on npc vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * strong-inversion diode that splits the top headroom between the top sources and their
 * cascodes, each keeping at least 60 mV above saturation at the corners
 xmdpc vbpc vbpc vdd vdd sg13_lv_pmos w=6.5u l=4u ng=1 as=2.21p ad=2.21p ps=13.68u pd=13.68u
 
-* PMOS mirror outputs, 10 uA each, cascoded on vbpc
-xmpon qn vbp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
-xmpcn vbn vbpc qn vdd sg13_lv_pmos w=19u l=0.5u ng=2 as=5.04p ad=5.04p ps=29.56u pd=29.56u
+* NMOS mirror into the vbq diode, 20 uA
+* vbq is a small PMOS line of its own that feeds the NMOS lines, so that they do not wait for vbp
+xmoq1 nq nr vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
+xmoq2 nq nr vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
+xmocq vbq iref nq vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* vbq diode with a low-voltage cascode on vbpc, so that its mirror sees the same drain
+* voltage as the cascoded outputs; l=1u units, 10 uA each, keep the line near 1 pF
+xmdq sq vbq vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=5.3p ad=5.3p ps=31.06u pd=31.06u
+xmcq vbq vbpc sq vdd sg13_lv_pmos w=38u l=0.5u ng=4 as=8.645p ad=8.645p ps=49.32u pd=49.32u
+
+* vbq outputs, 10 uA each
+xmpon qn vbq vdd vdd sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmpcn vbn vbpc qn vdd sg13_lv_pmos w=19u l=0.5u ng=2 as=5.035p ad=5.035p ps=29.56u pd=29.56u
 * the vbnc stack sits near 0.75 V at ss_cold, so its source has no cascode
-xmponc vbnc vbp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
-xmpoc qc vbp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
-xmpcc vbc vbpc qc vdd sg13_lv_pmos w=19u l=0.5u ng=2 as=5.04p ad=5.04p ps=29.56u pd=29.56u
+xmponc vbnc vbq vdd vdd sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmpoc qc vbq vdd vdd sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmpcc vbc vbpc qc vdd sg13_lv_pmos w=19u l=0.5u ng=2 as=5.035p ad=5.035p ps=29.56u pd=29.56u
 
 * vbn diode, 2 sink units
 xmdn1 vbn vbn vss vss sg13_lv_nmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
@@ -53,23 +68,169 @@ xmdnc3 vbnc vbnc na vss sg13_lv_nmos w=10u l=1u ng=2 as=2.65p ad=2.65p ps=16.06u
 xmdc vbc nc nc vbc sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xmswc nc on vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
+* Boost timer
+* vbq charges 1.26 pF with 2.5 uA from the reference, so the boost lasts about 280 ns at
+* every corner; the ramp is cleared at once when bias_en falls
+xmqr ramp vbq vdd vdd sg13_lv_pmos w=2.5u l=1u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xcr ramp vss cap_cmim w=33u l=33u
+xmclr ramp off vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xinvrn fresh ramp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xinvrp fresh ramp vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* boostb = not (on and fresh)
+xnbn1 boostb on nb1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xnbn2 nb1 fresh vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xnbp1 boostb on vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xnbp2 boostb fresh vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xinvsn boost boostb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xinvsp boost boostb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* The boost currents follow the ties to vbp and vbn by a few ns, through an inverter with a
+* slow pull-up. Cut first, they let the boost cells fall while still tied and pulled vbn 3 mV low.
+xinvfn feedb boost vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xinvfp feedb boost vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xinvgn feed feedb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xinvgp feed feedb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* Boost cascode biases
+* the boost cells' cascodes get lines of their own, because their step at the end of the
+* boost moved vbpc by 25 mV and iref by tens of mV when they hung on the main lines
+xmopc2 npc2 nr vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
+xmswpc2 pcb on npc2 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmdpc2 pcb pcb vdd vdd sg13_lv_pmos w=6.5u l=4u ng=1 as=2.21p ad=2.21p ps=13.68u pd=13.68u
+* a copy of the reference stack at 2.5 uA from vbq sets the NMOS cascode bias of the
+* boost sinks and of the main vbp feed, away from the reference itself
+xmqrb ncb vbq vdd vdd sg13_lv_pmos w=2.5u l=1u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xmrcb ncb ncb nrb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmrb nrb nrb vss vss sg13_lv_nmos w=1.5u l=2u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+
+* vbp boost cell, eight times the vbp diode branch
+* a replica at the same density settles on the same voltage, so the tie to vbp carries only
+* charging current and leaves no step when it opens
+* The boost sinks hang on an NMOS line of their own (nb, 20 uA from vbq), because on nr
+* they made the reference line settle in about 300 ns at ss_cold. They are stopped at their
+* gates, which are cut from nb first. Stopped at their drains, they fell into triode and
+* pulled their gate line down by 27 mV.
+xmqb1 sb1 vbq vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=5.3p ad=5.3p ps=31.06u pd=31.06u
+xmcb1 nb pcb sb1 vdd sg13_lv_pmos w=38u l=0.5u ng=4 as=8.645p ad=8.645p ps=49.32u pd=49.32u
+xmdb1 nb nb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
+xmdb2 nb nb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
+xmtgn ngb feed nb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmtgp ngb feedb nb vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpdgb ngb feedb vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmbp1 nbp ngb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
+xmbp2 nbp ngb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
+xmbp3 nbp ngb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
+xmbp4 nbp ngb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
+xmbp5 nbp ngb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
+xmbp6 nbp ngb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
+xmbp7 nbp ngb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
+xmbp8 nbp ngb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
+xmbp9 nbp ngb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
+xmbp10 nbp ngb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
+xmbp11 nbp ngb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
+xmbp12 nbp ngb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
+xmbp13 nbp ngb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
+xmbp14 nbp ngb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
+xmbp15 nbp ngb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
+xmbp16 nbp ngb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
+xmcbp cbp ncb nbp vss sg13_lv_nmos w=32u l=0.13u ng=4 as=7.28p ad=7.28p ps=41.82u pd=41.82u
+xmsbp bp feed cbp vss sg13_lv_nmos w=32u l=0.13u ng=4 as=7.28p ad=7.28p ps=41.82u pd=41.82u
+xmdbp1 bp bp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
+xmdbp2 bp bp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
+xmdbp3 bp bp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
+xmdbp4 bp bp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
+xmdbp5 bp bp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
+xmdbp6 bp bp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
+xmdbp7 bp bp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
+xmdbp8 bp bp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
+xmdbp9 bp bp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
+xmdbp10 bp bp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
+xmdbp11 bp bp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
+xmdbp12 bp bp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
+xmdbp13 bp bp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
+xmdbp14 bp bp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
+xmdbp15 bp bp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
+xmdbp16 bp bp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
+* tie to vbp, about 200 Ohm
+xmtpn vbp boost bp vss sg13_lv_nmos w=20u l=0.13u ng=2 as=5.3p ad=5.3p ps=31.06u pd=31.06u
+xmtpp vbp boostb bp vdd sg13_lv_pmos w=20u l=0.13u ng=2 as=5.3p ad=5.3p ps=31.06u pd=31.06u
+* weak, so that it barely fights the tie while both change over
+xmpubp bp feed vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* vbn boost cell, four times the vbn diode branch
+* the gate is cut from vbq, as in the vbp cell
+xmtqn gqb feed vbq vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmtqp gqb feedb vbq vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpugq gqb feed vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* four units of the main feed and its cascode
+xmqbn1 qbn gqb vdd vdd sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmqbn2 qbn gqb vdd vdd sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmqbn3 qbn gqb vdd vdd sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmqbn4 qbn gqb vdd vdd sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmcbn1 bn pcb qbn vdd sg13_lv_pmos w=19u l=0.5u ng=2 as=5.035p ad=5.035p ps=29.56u pd=29.56u
+xmcbn2 bn pcb qbn vdd sg13_lv_pmos w=19u l=0.5u ng=2 as=5.035p ad=5.035p ps=29.56u pd=29.56u
+xmcbn3 bn pcb qbn vdd sg13_lv_pmos w=19u l=0.5u ng=2 as=5.035p ad=5.035p ps=29.56u pd=29.56u
+xmcbn4 bn pcb qbn vdd sg13_lv_pmos w=19u l=0.5u ng=2 as=5.035p ad=5.035p ps=29.56u pd=29.56u
+xmdbn1 bn bn vss vss sg13_lv_nmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmdbn2 bn bn vss vss sg13_lv_nmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmdbn3 bn bn vss vss sg13_lv_nmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmdbn4 bn bn vss vss sg13_lv_nmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmdbn5 bn bn vss vss sg13_lv_nmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmdbn6 bn bn vss vss sg13_lv_nmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmdbn7 bn bn vss vss sg13_lv_nmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmdbn8 bn bn vss vss sg13_lv_nmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* small tie, so that its charge at opening moves vbn by well under 1 % of the sink current
+xmtnn vbn boost bn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmtnp vbn boostb bn vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpdbn bn feedb vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
 * Power-down: iref to vss, PMOS lines to vdd, NMOS lines to vss
+* ncb is pulled down too, so that the vbp feed's cascode blocks with its gate at vss
 xmpdr iref off vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmpdnr nr off vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmpup vbp on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpupc2 pcb on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmpupc vbpc on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpuq vbq on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmpuc vbc on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmpdn vbn off vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpdnb nb off vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpdcb ncb off vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmpdnc vbnc off vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Wire estimates, plain capacitors until the block is drawn
+* iref also stands for the route to the pin; without it the node held only device charge
+* and the transient diverged at clock edges
+cwiref iref vss 20f
 cwnr nr vss 5f
 cwnp np vss 5f
 cwnpc npc vss 5f
+cwnq nq vss 5f
+cwsq sq vss 5f
+cwvbq vbq vss 10f
 cwqn qn vss 5f
 cwqc qc vss 5f
 cwna na vss 5f
 cwnc nc vss 3f
+cwnbp nbp vss 5f
+cwcbp cbp vss 5f
+cwbp bp vss 10f
+cwsb1 sb1 vss 5f
+cwnb nb vss 5f
+cwnpc2 npc2 vss 5f
+cwpcb pcb vss 5f
+cwncb ncb vss 5f
+cwnrb nrb vss 5f
+cwngb ngb vss 5f
+cwgqb gqb vss 5f
+cwqbn qbn vss 5f
+cwbn bn vss 5f
+cwramp ramp vss 3f
+cwfresh fresh vss 3f
+cwfeed feed vss 5f
+cwfeedb feedb vss 10f
+cwnb1 nb1 vss 2f
+cwboost boost vss 5f
+cwboostb boostb vss 5f
 cwoff off vss 3f
 cwon on vss 3f
 .ends meeda_bias
