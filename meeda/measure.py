@@ -78,9 +78,11 @@ def thd(waves, frequency=100e3, periods=5, harmonics=10):
     return {"thd_pct": 100 * math.sqrt(np.sum(amplitudes[1:] ** 2)) / fundamental}
 
 
-def settle(waves, band=0.01, final_window=0.5e-6):
+def settle(waves, band=0.01, final_window=0.5e-6, edge="first"):
     if band <= 0 or final_window <= 0:
         raise MeasureError("settle needs a positive band and final window")
+    if edge not in ("first", "last"):
+        raise MeasureError(f"settle times from the first or the last enable edge, not {edge!r}")
     time = time_axis(waves)
     enable = waves.vector("v(en)")
     vod = differential(waves, "v(outp)", "v(outn)")
@@ -91,7 +93,8 @@ def settle(waves, band=0.01, final_window=0.5e-6):
     crossings = np.flatnonzero((enable[:-1] < threshold) & (enable[1:] >= threshold))
     if threshold <= 0 or crossings.size == 0:
         raise MeasureError(f"{waves.path}: v(en) has no rising edge through half its final level")
-    i = crossings[0]
+    # a run that toggles en times the wake-up from its last rising edge
+    i = crossings[0] if edge == "first" else crossings[-1]
     edge = time[i] + (threshold - enable[i]) * (time[i + 1] - time[i]) / (enable[i + 1] - enable[i])
 
     # final value
@@ -145,6 +148,7 @@ def main(argv=None):
     kind.add_argument("file")
     kind.add_argument("--band", type=float, default=0.01, help="relative band about the final vod")
     kind.add_argument("--final-window", type=float, default=0.5e-6, help="seconds at the end of the record that set the final vod")
+    kind.add_argument("--edge", choices=("first", "last"), default="first", help="rising edge of v(en) that starts the timing")
     args = parser.parse_args(argv)
 
     try:
@@ -154,7 +158,7 @@ def main(argv=None):
         elif args.kind == "thd":
             figures = thd(waves, args.freq, args.periods, args.harmonics)
         else:
-            figures = settle(waves, args.band, args.final_window)
+            figures = settle(waves, args.band, args.final_window, args.edge)
         for name, value in figures.items():
             if not math.isfinite(value):
                 raise MeasureError(f"{waves.path}: {name} is not a number")

@@ -74,6 +74,20 @@ def test_settle(name, t_wake_us):
     assert figures["gain_vv"] == pytest.approx(10.8, rel=1e-6)
 
 
+def test_settle_edges():
+    # en rises, falls and rises again: timed from each rising edge in turn
+    last = measure("settle", "settle_retoggled.raw", edge="last")
+    first = measure("settle", "settle_retoggled.raw", edge="first")
+    assert last["t_wake_us"] == pytest.approx(0.2 * math.log(100), rel=0.005)
+    assert first["t_wake_us"] == pytest.approx(0.8 + 0.2 * math.log(100), rel=0.005)
+    assert last["gain_vv"] == pytest.approx(10.8, rel=1e-6)
+
+
+def test_settle_unknown_edge():
+    with pytest.raises(MeasureError, match="first or the last"):
+        measure("settle", "settle_retoggled.raw", edge="middle")
+
+
 def test_settle_band():
     figures = measure("settle", "settle_below.raw", band=0.02)
     assert figures["t_wake_us"] == pytest.approx(0.2 * math.log(50), rel=0.005)

@@ -127,6 +127,17 @@ def exponential(edge, final, tau, start):
     return response
 
 
+def retoggled(first, fall, second, final, tau):
+    # a wake-up cut short by en falling, then a full one from the second edge
+    def response(t):
+        if first <= t < fall:
+            return final * (1 - math.exp(-(t - first) / tau))
+        if t >= second:
+            return final * (1 - math.exp(-(t - second) / tau))
+        return 0.0
+    return response
+
+
 def with_bumps(response, final, bumps):
     # bumps: (centre, half width, peak as a fraction of final), triangles
     def bumped(t):
@@ -173,6 +184,9 @@ def cases():
             with_bumps(base, final, bumps_small_first))),
         "settle_slow.raw": ("Transient Analysis", wakeup_record(
             wakeup_times(0.7e-6, 3.7e-6, 1.4e-6), rising, 20e-3, exponential(0.7e-6, gain * 0.02, 1.2e-6, 0.0))),
+        "settle_retoggled.raw": ("Transient Analysis", wakeup_record(
+            wakeup_times(0.5e-6, 4.7e-6, 2.2e-6, [0.89e-6, 0.9e-6, 0.91e-6, 1.29e-6, 1.3e-6, 1.31e-6]), [(0, 0.0), (0.5e-6, VDD), (0.9e-6, 0.0), (1.3e-6, VDD)], 20e-3,
+            retoggled(0.5e-6, 0.9e-6, 1.3e-6, final, 0.2e-6))),
         "settle_no_edge.raw": ("Transient Analysis", wakeup_record(
             wakeup_times(0.7e-6, 4.7e-6, 1.4e-6), [(0, VDD)], 20e-3, base)),
     }
