@@ -54,18 +54,18 @@ xmpoc qc vbq vdd vdd sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=2
 xmpcc vbc vbpc qc vdd sg13_lv_pmos w=19u l=0.5u ng=2 as=5.035p ad=5.035p ps=29.56u pd=29.56u
 
 * vbn diode, 2 sink units
-xmdn1 vbn vbn vss vss sg13_lv_nmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xmdn2 vbn vbn vss vss sg13_lv_nmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmdn1 vbn vbn vss vss sg13_lv_nmos w=26u l=4u ng=4 as=5.915p ad=5.915p ps=34.32u pd=34.32u
+xmdn2 vbn vbn vss vss sg13_lv_nmos w=26u l=4u ng=4 as=5.915p ad=5.915p ps=34.32u pd=34.32u
 
 * vbnc stack: sink replica under a cascode replica at two thirds of the FDDA cascode's density
 * puts the sinks 20 mV below vbn, so that they mirror the diode closely despite an Early voltage of 3 V
-xmdnc1 na na vss vss sg13_lv_nmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xmdnc2 na na vss vss sg13_lv_nmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xmdnc3 vbnc vbnc na vss sg13_lv_nmos w=10u l=1u ng=2 as=2.65p ad=2.65p ps=16.06u pd=16.06u
+xmdnc1 na na vss vss sg13_lv_nmos w=26u l=4u ng=4 as=5.915p ad=5.915p ps=34.32u pd=34.32u
+xmdnc2 na na vss vss sg13_lv_nmos w=26u l=4u ng=4 as=5.915p ad=5.915p ps=34.32u pd=34.32u
+xmdnc3 vbnc vbnc na vss sg13_lv_nmos w=40u l=4u ng=5 as=8.8p ad=8.8p ps=50.2u pd=50.2u
 
 * Catch bias, a PMOS diode near 0.5 V that tracks the pair's threshold
 * well at its own source like pair B; the switch under it opens the path in power-down
-xmdc vbc nc nc vbc sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmdc vbc nc nc vbc sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmswc nc on vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Boost timer
@@ -170,14 +170,14 @@ xmcbn1 bn pcb qbn vdd sg13_lv_pmos w=19u l=0.5u ng=2 as=5.035p ad=5.035p ps=29.5
 xmcbn2 bn pcb qbn vdd sg13_lv_pmos w=19u l=0.5u ng=2 as=5.035p ad=5.035p ps=29.56u pd=29.56u
 xmcbn3 bn pcb qbn vdd sg13_lv_pmos w=19u l=0.5u ng=2 as=5.035p ad=5.035p ps=29.56u pd=29.56u
 xmcbn4 bn pcb qbn vdd sg13_lv_pmos w=19u l=0.5u ng=2 as=5.035p ad=5.035p ps=29.56u pd=29.56u
-xmdbn1 bn bn vss vss sg13_lv_nmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xmdbn2 bn bn vss vss sg13_lv_nmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xmdbn3 bn bn vss vss sg13_lv_nmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xmdbn4 bn bn vss vss sg13_lv_nmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xmdbn5 bn bn vss vss sg13_lv_nmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xmdbn6 bn bn vss vss sg13_lv_nmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xmdbn7 bn bn vss vss sg13_lv_nmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xmdbn8 bn bn vss vss sg13_lv_nmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmdbn1 bn bn vss vss sg13_lv_nmos w=26u l=4u ng=4 as=5.915p ad=5.915p ps=34.32u pd=34.32u
+xmdbn2 bn bn vss vss sg13_lv_nmos w=26u l=4u ng=4 as=5.915p ad=5.915p ps=34.32u pd=34.32u
+xmdbn3 bn bn vss vss sg13_lv_nmos w=26u l=4u ng=4 as=5.915p ad=5.915p ps=34.32u pd=34.32u
+xmdbn4 bn bn vss vss sg13_lv_nmos w=26u l=4u ng=4 as=5.915p ad=5.915p ps=34.32u pd=34.32u
+xmdbn5 bn bn vss vss sg13_lv_nmos w=26u l=4u ng=4 as=5.915p ad=5.915p ps=34.32u pd=34.32u
+xmdbn6 bn bn vss vss sg13_lv_nmos w=26u l=4u ng=4 as=5.915p ad=5.915p ps=34.32u pd=34.32u
+xmdbn7 bn bn vss vss sg13_lv_nmos w=26u l=4u ng=4 as=5.915p ad=5.915p ps=34.32u pd=34.32u
+xmdbn8 bn bn vss vss sg13_lv_nmos w=26u l=4u ng=4 as=5.915p ad=5.915p ps=34.32u pd=34.32u
 * small tie, so that its charge at opening moves vbn by well under 1 % of the sink current
 xmtnn vbn boost bn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmtnp vbn boostb bn vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
