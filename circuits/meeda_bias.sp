@@ -69,10 +69,11 @@ xmdc vbc nc nc vbc sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=
 xmswc nc on vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Boost timer
-* vbq charges 1.26 pF with 2.5 uA from the reference, so the boost lasts about 280 ns at
-* every corner; the ramp is cleared at once when bias_en falls
+* A 2.5 uA copy of the reference charges 2.6 pF, so the boost lasts 500 to 600 ns and the
+* vbp line, about 80 pF with the revised tails, is settled before cmfb_en. The ramp is
+* cleared at once when bias_en falls.
 xmqr ramp vbq vdd vdd sg13_lv_pmos w=2.5u l=1u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
-xcr ramp vss cap_cmim w=33u l=33u
+xcr ramp vss cap_cmim w=42u l=42u
 xmclr ramp off vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xinvrn fresh ramp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xinvrp fresh ramp vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -102,17 +103,21 @@ xmqrb ncb vbq vdd vdd sg13_lv_pmos w=2.5u l=1u ng=1 as=0.85p ad=0.85p ps=5.68u p
 xmrcb ncb ncb nrb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmrb nrb nrb vss vss sg13_lv_nmos w=1.5u l=2u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
-* vbp boost cell, eight times the vbp diode branch
+* vbp boost cell, sixteen times the vbp diode branch
 * a replica at the same density settles on the same voltage, so the tie to vbp carries only
 * charging current and leaves no step when it opens
-* The boost sinks hang on an NMOS line of their own (nb, 20 uA from vbq), because on nr
+* The boost sinks hang on an NMOS line of their own (nb, 40 uA from vbq), because on nr
 * they made the reference line settle in about 300 ns at ss_cold. They are stopped at their
 * gates, which are cut from nb first. Stopped at their drains, they fell into triode and
 * pulled their gate line down by 27 mV.
 xmqb1 sb1 vbq vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=5.3p ad=5.3p ps=31.06u pd=31.06u
+xmqb2 sb1 vbq vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=5.3p ad=5.3p ps=31.06u pd=31.06u
 xmcb1 nb pcb sb1 vdd sg13_lv_pmos w=38u l=0.5u ng=4 as=8.645p ad=8.645p ps=49.32u pd=49.32u
+xmcb2 nb pcb sb1 vdd sg13_lv_pmos w=38u l=0.5u ng=4 as=8.645p ad=8.645p ps=49.32u pd=49.32u
 xmdb1 nb nb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
 xmdb2 nb nb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
+xmdb3 nb nb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
+xmdb4 nb nb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
 xmtgn ngb feed nb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmtgp ngb feedb nb vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmpdgb ngb feedb vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -132,8 +137,24 @@ xmbp13 nbp ngb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u 
 xmbp14 nbp ngb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
 xmbp15 nbp ngb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
 xmbp16 nbp ngb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
-xmcbp cbp ncb nbp vss sg13_lv_nmos w=32u l=0.13u ng=4 as=7.28p ad=7.28p ps=41.82u pd=41.82u
-xmsbp bp feed cbp vss sg13_lv_nmos w=32u l=0.13u ng=4 as=7.28p ad=7.28p ps=41.82u pd=41.82u
+xmbp17 nbp ngb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
+xmbp18 nbp ngb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
+xmbp19 nbp ngb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
+xmbp20 nbp ngb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
+xmbp21 nbp ngb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
+xmbp22 nbp ngb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
+xmbp23 nbp ngb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
+xmbp24 nbp ngb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
+xmbp25 nbp ngb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
+xmbp26 nbp ngb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
+xmbp27 nbp ngb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
+xmbp28 nbp ngb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
+xmbp29 nbp ngb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
+xmbp30 nbp ngb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
+xmbp31 nbp ngb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
+xmbp32 nbp ngb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
+xmcbp cbp ncb nbp vss sg13_lv_nmos w=64u l=0.13u ng=8 as=13.36p ad=13.36p ps=75.34u pd=75.34u
+xmsbp bp feed cbp vss sg13_lv_nmos w=64u l=0.13u ng=8 as=13.36p ad=13.36p ps=75.34u pd=75.34u
 xmdbp1 bp bp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
 xmdbp2 bp bp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
 xmdbp3 bp bp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
@@ -150,11 +171,28 @@ xmdbp13 bp bp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=
 xmdbp14 bp bp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
 xmdbp15 bp bp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
 xmdbp16 bp bp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
-* tie to vbp, about 200 Ohm
-xmtpn vbp boost bp vss sg13_lv_nmos w=20u l=0.13u ng=2 as=5.3p ad=5.3p ps=31.06u pd=31.06u
-xmtpp vbp boostb bp vdd sg13_lv_pmos w=20u l=0.13u ng=2 as=5.3p ad=5.3p ps=31.06u pd=31.06u
-* weak, so that it barely fights the tie while both change over
-xmpubp bp feed vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmdbp17 bp bp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
+xmdbp18 bp bp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
+xmdbp19 bp bp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
+xmdbp20 bp bp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
+xmdbp21 bp bp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
+xmdbp22 bp bp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
+xmdbp23 bp bp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
+xmdbp24 bp bp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
+xmdbp25 bp bp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
+xmdbp26 bp bp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
+xmdbp27 bp bp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
+xmdbp28 bp bp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
+xmdbp29 bp bp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
+xmdbp30 bp bp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
+xmdbp31 bp bp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
+xmdbp32 bp bp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
+* tie to vbp, wide because both its devices are barely on with vbp near 0.53 V at ss_cold
+xmtpn vbp boost bp vss sg13_lv_nmos w=240u l=0.13u ng=24 as=47.1p ad=47.1p ps=259.4u pd=259.4u
+xmtpp vbp boostb bp vdd sg13_lv_pmos w=240u l=0.13u ng=24 as=47.1p ad=47.1p ps=259.4u pd=259.4u
+* bp has no pull-up: its own diodes hold it a threshold below vdd once the boost ends,
+* which keeps the wide tie hard off. Pulled to vdd, the tie leaked 0.2 uA into vbp at
+* ff_hot and moved the tails by 1.2 %.
 
 * vbn boost cell, four times the vbn diode branch
 * the gate is cut from vbq, as in the vbp cell
