@@ -235,6 +235,15 @@ xmpdnb nb off vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u 
 xmpdcb ncb off vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmpdnc vbnc off vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
+* Keepers for the idle boost nodes between two off devices. Left floating they made
+* the circuit matrix nearly singular, and Newton diverged at clock edges unless the
+* step was held short. They are off in power-down, where pulling these nodes to a rail
+* put the whole supply across a single off device and added 0.2 uA at ff_hot.
+xmkn1 cbp feedb kc vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmkn2 kc on vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmkn3 qbn feedb kq vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmkn4 kq on vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
 * Wire estimates, plain capacitors until the block is drawn
 * iref also stands for the route to the pin; without it the node held only device charge
 * and the transient diverged at clock edges
@@ -262,6 +271,8 @@ cwngb ngb vss 5f
 cwgqb gqb vss 5f
 cwqbn qbn vss 5f
 cwbn bn vss 5f
+cwkc kc vss 1f
+cwkq kq vss 1f
 cwramp ramp vss 3f
 cwfresh fresh vss 3f
 cwfeed feed vss 5f

@@ -189,3 +189,71 @@ made it worse: at ff_hot vbn had reached only 71 of its 176 mV at 1.1 us.
 A scratch copy of the startup deck with bias_en high from the start gives
 2.5 to 16.2 mV at 1.0 us, so the core itself settles in time. The start-up
 boost in the bias bank is what closes this row.
+
+Transient divergence at clock edges
+-----------------------------------
+
+The whole-circuit transients needed a 0.25 ns step limit, and the node named
+in the error changed with every edit. In a scratch copy of the first cut's
+wakeup deck at tt a 1 ns limit ran through, while 2 ns stopped at the falling
+clock edge at 1.375 us ("timestep too small, trouble with node iref"). The
+cause is a nearly singular circuit matrix, which the kit's PSP model makes
+fatal because, as compiled for ngspice, it has no per-iteration voltage
+limiting. Three things left nodes with almost nothing to tie them down:
+
+- nets with no capacitance besides the device charges: iref, every net of the
+  synthesised sequencer and the bench's driver nets;
+- the bench's clock and enable buffers, two kit inverters driven straight from
+  ideal pulse sources. With them the DC operating point at ss_cold failed,
+  gmin and source stepping included, and the transient fallback stopped at once;
+- nodes between two off devices, here the idle boost cells after the boost.
+
+At a clock edge Newton needs more than one iteration, and those nodes took
+updates of many volts (the rppd units of the divider reported voltages beyond
+their model's range). A scratch copy of the pdown deck with
+``.option rshunt=1e10`` ran through at tt with a 5 ns limit where 2 ns had
+failed, which points at the matrix and not at the edges.
+
+The fix is in the circuit and the benches. The generator now writes a wire
+estimate on every net of the sequencer, iref has one, the bench drives clk and
+en through 1 kOhm with 1 ns edges, and the idle boost nodes get keepers. Pulling
+those nodes to a rail in power-down as well added 0.2 uA at ff_hot, because
+each stack then had the whole supply across one off device, so the keepers are
+off there. With all of it the wakeup and pdown decks run with a 5 ns limit.
+
+Boost switching disturbed the main bias lines
+---------------------------------------------
+
+The first start-up boost stopped its vbp sinks with a switch in their drains.
+The sinks fell into triode and pulled their shared gate line, then nr, down by
+27 mV, and the whole bank took 300 ns to recover (scratch copy of the
+biaswake deck at tt). The boost cascodes on vbpc and iref moved those lines by
+25 mV and tens of mV when the boost ended. The boost sinks now hang on a line
+of their own (nb), are stopped at their gates after those are cut from nb, and
+the boost cascodes have bias lines of their own (pcb, ncb). The boost
+currents are cut a few ns after the ties open. Cut first, they let the boost
+cells sag while still tied and pulled vbn 3 mV low at ss_hot.
+
+Boost cells off their target
+----------------------------
+
+A boost cell only leaves no step if it settles on the main branch's voltage.
+Three slips showed up as a standing offset while the boost was on
+(``signoff sim signoff/meeda.toml biaswake`` at each corner). One PMOS of
+four fingers fed 4 % more current than four devices of one finger, so boost
+units repeat the main units exactly. A reference diode of one 1.5 um finger
+against mirror fingers of 3 um raised every bias current by 13 %. The boost
+sinks' cascode bias, a copy of the reference stack fed from vbq, runs short of
+headroom at ss_cold and left the sinks 1.9 % light, so the main vbp feed now
+shares that cascode bias and the nb line with the boost sinks.
+
+Boost too weak for the revised tails
+------------------------------------
+
+After the stage-1 freeze vbp carries about 80 pF at tt and 96 pF at ss_cold
+(small-signal scratch run), and an eight-fold boost left the tails 36 % off
+at cmfb_en at ss_cold (biaswake). The boost cell is now sixteen times the
+diode branch and lasts 500 to 600 ns. The tie between the boost cell and vbp
+needed 240 um devices, because both are barely on with vbp near 0.53 V at
+ss_cold. Held at vdd after the boost, the tie then leaked 0.2 uA into vbp at
+ff_hot and moved the tails by 1.2 %, so bp is left to its own diodes.
