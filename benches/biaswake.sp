@@ -33,9 +33,9 @@ cloadn outn 0 1.2p
 * Current probes: one sink unit and one tail unit at their nominal drain
 * voltages, so that the settling is judged in current whatever stage 1 does
 vprobesink dsink 0 0.2
-xprobesink dsink vbn 0 0 sg13_lv_nmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xprobesink dsink vbn 0 0 sg13_lv_nmos w=26u l=4u ng=4 as=5.915p ad=5.915p ps=34.32u pd=34.32u
 vprobetail dtail 0 0.75
-xprobetail dtail vbp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
+xprobetail dtail vbp vdd vdd sg13_lv_pmos w=70u l=7u ng=7 as=14.8p ad=14.8p ps=82.96u pd=82.96u
 
 .control
 save v(vbp) v(vbn) v(outp) v(outn) i(vprobesink) i(vprobetail) i(vvcm) v(bias_en) v(cmfb_en)

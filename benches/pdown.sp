@@ -9,19 +9,18 @@ vdd vdd 0 {vdd}
 vvcm vcm 0 0.35
 iref 0 iref 2.5u
 
-* The clock and enable drivers run from a supply of their own, so that vdd
-* carries only the amplifier and the sequencer.
-vbench vbench 0 {vdd}
-
 * 8 MHz clock, rising edges at 62.5 ns + k 125 ns
 vclk clksrc 0 pulse(0 {vdd} 62.5n 1n 1n 61.5n 125n)
-xclka clkb clksrc vbench 0 sg13g2_inv_1
-xclkb clk clkb vbench 0 sg13g2_inv_1
+rclk clksrc clk 1k
 
-* en high from 65.5 ns, low again at 3.0 us once ready has risen
-ven ensrc 0 pwl(0 0 65.5n 0 66.5n {vdd} 3u {vdd} 3.001u 0)
-xena enb ensrc vbench 0 sg13g2_inv_1
-xenb en enb vbench 0 sg13g2_inv_1
+* en high from 31 ns, in a low clock phase, and low again at 3.0 us once ready
+* has risen
+ven ensrc 0 pwl(0 0 31n 0 32n {vdd} 3u {vdd} 3.001u 0)
+ren ensrc en 1k
+
+* wire estimates on the routes from the drivers
+cwclk clk 0 10f
+cwen en 0 10f
 
 * 20 mV differential at 0.25 V common mode, 1 kOhm source on each side
 vsp sp 0 0.26
@@ -38,10 +37,10 @@ cloadn outn 0 1.2p
 .control
 save v(ready) v(en) v(outp) v(outn) v(vdd) i(vdd) i(vvcm)
 
-* The step is held to 0.25 ns. With 1 or 2 ns, Newton diverged at some clock
-* edges once the amplifier ran (node voltages beyond 1e10 V, then timestep too
-* small). KLU made it worse and is not used.
-tran 0.1n 10u 0 0.25n
+* A 5 ns step limit holds with the clock and enable fed through 1 kOhm, wire
+* estimates on every net and no floating node in the bias bank. Without them
+* Newton diverged at clock edges unless the step was held to 0.25 ns.
+tran 0.1n 10u 0 5n
 
 * a run cut short must give no figure
 let last = time[length(time) - 1]

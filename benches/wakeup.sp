@@ -9,19 +9,18 @@ vdd vdd 0 {vdd}
 vvcm vcm 0 0.35
 iref 0 iref 2.5u
 
-* The clock and enable drivers run from a supply of their own, so that vdd
-* carries only the amplifier and the sequencer.
-vbench vbench 0 {vdd}
-
 * 8 MHz clock, rising edges at 62.5 ns + k 125 ns
 vclk clksrc 0 pulse(0 {vdd} 62.5n 1n 1n 61.5n 125n)
-xclka clkb clksrc vbench 0 sg13g2_inv_1
-xclkb clk clkb vbench 0 sg13g2_inv_1
+rclk clksrc clk 1k
 
-* en rises 3 ns after the clock edge at 562.5 ns
-ven ensrc 0 pulse(0 {vdd} 565.5n 1n 1n 1 2)
-xena enb ensrc vbench 0 sg13g2_inv_1
-xenb en enb vbench 0 sg13g2_inv_1
+* en rises at 531 ns, halfway through a low clock phase, so that the clock gate
+* passes no short first pulse
+ven ensrc 0 pulse(0 {vdd} 531n 1n 1n 1 2)
+ren ensrc en 1k
+
+* wire estimates on the routes from the drivers
+cwclk clk 0 10f
+cwen en 0 10f
 
 * 20 mV differential at 0.25 V common mode, 1 kOhm source on each side
 vsp sp 0 0.26
@@ -38,10 +37,10 @@ cloadn outn 0 1.2p
 .control
 save v(outp) v(outn) v(inp) v(inn) v(en) v(bias_en) v(cmfb_en) v(short_en) v(ready) v(vdd) i(vdd) i(vvcm)
 
-* The step is held to 0.25 ns. With 1 or 2 ns, Newton diverged at some clock
-* edges once the amplifier ran (node voltages beyond 1e10 V, then timestep too
-* small). KLU made it worse and is not used.
-tran 0.1n 6u 0 0.25n
+* A 5 ns step limit holds with the clock and enable fed through 1 kOhm, wire
+* estimates on every net and no floating node in the bias bank. Without them
+* Newton diverged at clock edges unless the step was held to 0.25 ns.
+tran 0.1n 6u 0 5n
 
 * a run cut short must give no figure
 let last = time[length(time) - 1]
@@ -63,7 +62,7 @@ echo "p_mw = $&p_mw"
 
 * peak vcm current from the enable edge on, either sign
 let ivcm = abs(i(vvcm))
-meas tran ivcm_peak max ivcm from=565n to=6u
+meas tran ivcm_peak max ivcm from=531n to=6u
 let i_vcm_peak_ua = ivcm_peak*1e6
 echo "i_vcm_peak_ua = $&i_vcm_peak_ua"
 
@@ -83,5 +82,24 @@ echo "bias_release_ns = $&bias_release_ns"
 echo "cmfb_release_ns = $&cmfb_release_ns"
 echo "short_release_ns = $&short_release_ns"
 echo "ready_ns = $&ready_ns"
+
+* just before the shorts open: output common mode, vcm current and the step
+* left for the release, against the final output
+let t_open = t_en + short_release_ns*1e-9
+let t_before = t_open - 1n
+meas tran outp_before find v(outp) at=$&t_before
+meas tran outn_before find v(outn) at=$&t_before
+meas tran ivcm_before find i(vvcm) at=$&t_before
+meas tran outp_final avg v(outp) from=5.5u to=6u
+meas tran outn_final avg v(outn) from=5.5u to=6u
+let cm_before_mv = 500*(outp_before + outn_before)
+let i_vcm_before_ua = 1e6*abs(ivcm_before)
+let vod_final = outp_final - outn_final
+let release_step_mv = 1e3*abs(vod_final - (outp_before - outn_before))
+let release_step_pct = 100*release_step_mv/abs(1e3*vod_final)
+echo "cm_before_mv = $&cm_before_mv"
+echo "i_vcm_before_ua = $&i_vcm_before_ua"
+echo "release_step_mv = $&release_step_mv"
+echo "release_step_pct = $&release_step_pct"
 .endc
 .end

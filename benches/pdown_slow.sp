@@ -1,0 +1,77 @@
+* Meeda power-down current with the clock edges slowed to 2 ns, outside the rows
+.include $ROOT/circuits/meeda.sp
+.include $ROOT/circuits/meeda_core.sp
+.include $ROOT/build/seq/meeda_seq.sp
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* supplies and bench references
+vdd vdd 0 {vdd}
+vvcm vcm 0 0.35
+iref 0 iref 2.5u
+
+* 8 MHz clock, rising edges at 62.5 ns + k 125 ns
+* 2.5 ns linear edges, 2 ns from 10 to 90 %
+vclk clksrc 0 pulse(0 {vdd} 62.5n 2.5n 2.5n 60n 125n)
+rclk clksrc clk 1k
+
+* en high from 31 ns, in a low clock phase, and low again at 3.0 us once ready
+* has risen
+ven ensrc 0 pwl(0 0 31n 0 32n {vdd} 3u {vdd} 3.001u 0)
+ren ensrc en 1k
+
+* wire estimates on the routes from the drivers
+cwclk clk 0 10f
+cwen en 0 10f
+
+* 20 mV differential at 0.25 V common mode, 1 kOhm source on each side
+vsp sp 0 0.26
+vsn sn 0 0.24
+rsp sp inp 1k
+rsn sn inn 1k
+
+xamp vdd 0 inp inn outp outn vcm iref bias_en cmfb_en short_en meeda
+xseq vdd 0 clk en bias_en cmfb_en short_en ready meeda_seq
+* 1 pF load plus 0.2 pF for the next stage's input
+cloadp outp 0 1.2p
+cloadn outn 0 1.2p
+
+.control
+save v(ready) v(en) v(outp) v(outn) v(vdd) i(vdd) i(vvcm)
+
+* A 5 ns step limit holds with the clock and enable fed through 1 kOhm, wire
+* estimates on every net and no floating node in the bias bank. Without them
+* Newton diverged at clock edges unless the step was held to 0.25 ns.
+tran 0.1n 10u 0 5n
+
+* a run cut short must give no figure
+let last = time[length(time) - 1]
+if last < 10u - 1n
+  echo "error: transient stopped at $&last s"
+  quit 1
+end
+
+* the sequence must have finished before en fell
+meas tran ready_high avg v(ready) from=2.9u to=3u
+meas tran vdd_level avg v(vdd) from=2.9u to=3u
+if ready_high < 0.5*vdd_level
+  echo "error: ready never rose before en fell"
+  quit 1
+end
+
+* sixteen whole clock periods, 6 us after en fell
+meas tran idd_pd avg i(vdd) from=8u to=10u
+meas tran ivcm_pd avg i(vvcm) from=8u to=10u
+let i_pd_ua = (-idd_pd + abs(ivcm_pd))*1e6
+if i_pd_ua <= 0
+  echo "error: no power-down current measured"
+  quit 1
+end
+echo "i_pd_ua = $&i_pd_ua"
+
+* drift check, the same average over the previous eight periods
+meas tran idd_early avg i(vdd) from=7u to=8u
+meas tran ivcm_early avg i(vvcm) from=7u to=8u
+let i_pd_early_ua = (-idd_early + abs(ivcm_early))*1e6
+echo "i_pd_early_ua = $&i_pd_early_ua"
+.endc
+.end
