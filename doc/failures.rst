@@ -257,3 +257,31 @@ diode branch and lasts 500 to 600 ns. The tie between the boost cell and vbp
 needed 240 um devices, because both are barely on with vbp near 0.53 V at
 ss_cold. Held at vdd after the boost, the tie then leaked 0.2 uA into vbp at
 ff_hot and moved the tails by 1.2 %, so bp is left to its own diodes.
+
+Static common mode moved by the new bias bank
+---------------------------------------------
+
+The new feeds changed the ratio of sink to tail current by 1 to 3 %, and the
+CMFB, with its low DC gain, turned that into a static output common-mode error
+of 26 mV at tt, 48 mV at ss_hot and 64 mV at ss_cold
+(``signoff sim signoff/meeda.toml op`` at each corner, against -2 to 9 mV
+with the first bank). The startup row read 30 mV at tt and 52 mV at ss_hot.
+A trim that made the vbn feed 1.3 % narrower than its unit and the nb feed
+1 % wider gave -7 to 25 mV static and a startup row of 1.4 mV at tt, 18.7 mV
+at ss_hot, 5.4 mV at ff_hot and 281 mV at ss_cold. With it, though, the wakeup
+deck stopped at tt ("trouble with node iref" at 1.06 us) and the DC operating
+point failed at ss_cold in wakeup and pdown, so it was taken back: the 5 ns
+step limit still depends on luck, and the trim waits for a more robust step.
+
+Outputs at the rail behind the shorts
+-------------------------------------
+
+With the boost, vbp and with it the stage-2 loads come up within about
+100 ns of bias_en, while the stage-1 outputs start from their clamp at vss.
+Stage 2 is then off, the loads pull both outputs toward vdd against the weak
+shorts, and vcm carries 111 uA at tt and 137 uA at ff_hot
+(``signoff sim signoff/meeda.toml wakeup`` at each corner). At ss_cold and
+ss_hot the CMFB has not pulled the common mode back when the shorts open
+(0.93 and 0.77 V), and at ss_hot the release step is 128 % of the final
+output. This is not mended here: it needs stage 1 to hold its outputs up as
+the loads arrive, or the loads to follow stage 1.
