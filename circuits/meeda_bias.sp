@@ -46,10 +46,7 @@ xmdq sq vbq vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=5.3p ad=5.3p ps=31.06u pd=31
 xmcq vbq vbpc sq vdd sg13_lv_pmos w=38u l=0.5u ng=4 as=8.645p ad=8.645p ps=49.32u pd=49.32u
 
 * vbq outputs, 10 uA each
-* The vbn feed is 1.3 % narrower than the diode unit, and the nb feed 1 % wider, so that
-* the sinks and tails keep the ratio the CMFB was centred on with the first bias bank.
-* Without it the static output common mode sat 16 to 64 mV high (op at each corner).
-xmpon qn vbq vdd vdd sg13_lv_pmos w=9.87u l=1u ng=1 as=3.356p ad=3.356p ps=20.42u pd=20.42u
+xmpon qn vbq vdd vdd sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xmpcn vbn vbpc qn vdd sg13_lv_pmos w=19u l=0.5u ng=2 as=5.035p ad=5.035p ps=29.56u pd=29.56u
 * the vbnc stack sits near 0.75 V at ss_cold, so its source has no cascode
 xmponc vbnc vbq vdd vdd sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
@@ -113,8 +110,8 @@ xmrb nrb nrb vss vss sg13_lv_nmos w=1.5u l=2u ng=1 as=0.51p ad=0.51p ps=3.68u pd
 * they made the reference line settle in about 300 ns at ss_cold. They are stopped at their
 * gates, which are cut from nb first. Stopped at their drains, they fell into triode and
 * pulled their gate line down by 27 mV.
-xmqb1 sb1 vbq vdd vdd sg13_lv_pmos w=20.2u l=1u ng=2 as=5.353p ad=5.353p ps=31.36u pd=31.36u
-xmqb2 sb1 vbq vdd vdd sg13_lv_pmos w=20.2u l=1u ng=2 as=5.353p ad=5.353p ps=31.36u pd=31.36u
+xmqb1 sb1 vbq vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=5.3p ad=5.3p ps=31.06u pd=31.06u
+xmqb2 sb1 vbq vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=5.3p ad=5.3p ps=31.06u pd=31.06u
 xmcb1 nb pcb sb1 vdd sg13_lv_pmos w=38u l=0.5u ng=4 as=8.645p ad=8.645p ps=49.32u pd=49.32u
 xmcb2 nb pcb sb1 vdd sg13_lv_pmos w=38u l=0.5u ng=4 as=8.645p ad=8.645p ps=49.32u pd=49.32u
 xmdb1 nb nb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
@@ -203,10 +200,10 @@ xmtqn gqb feed vbq vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u
 xmtqp gqb feedb vbq vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmpugq gqb feed vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * four units of the main feed and its cascode
-xmqbn1 qbn gqb vdd vdd sg13_lv_pmos w=9.87u l=1u ng=1 as=3.356p ad=3.356p ps=20.42u pd=20.42u
-xmqbn2 qbn gqb vdd vdd sg13_lv_pmos w=9.87u l=1u ng=1 as=3.356p ad=3.356p ps=20.42u pd=20.42u
-xmqbn3 qbn gqb vdd vdd sg13_lv_pmos w=9.87u l=1u ng=1 as=3.356p ad=3.356p ps=20.42u pd=20.42u
-xmqbn4 qbn gqb vdd vdd sg13_lv_pmos w=9.87u l=1u ng=1 as=3.356p ad=3.356p ps=20.42u pd=20.42u
+xmqbn1 qbn gqb vdd vdd sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmqbn2 qbn gqb vdd vdd sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmqbn3 qbn gqb vdd vdd sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmqbn4 qbn gqb vdd vdd sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xmcbn1 bn pcb qbn vdd sg13_lv_pmos w=19u l=0.5u ng=2 as=5.035p ad=5.035p ps=29.56u pd=29.56u
 xmcbn2 bn pcb qbn vdd sg13_lv_pmos w=19u l=0.5u ng=2 as=5.035p ad=5.035p ps=29.56u pd=29.56u
 xmcbn3 bn pcb qbn vdd sg13_lv_pmos w=19u l=0.5u ng=2 as=5.035p ad=5.035p ps=29.56u pd=29.56u
