@@ -266,7 +266,8 @@ CMFB, with its low DC gain, turned that into a static output common-mode error
 of 26 mV at tt, 48 mV at ss_hot and 64 mV at ss_cold
 (``signoff sim signoff/meeda.toml op`` at each corner, against -2 to 9 mV
 with the first bank). The startup row read 30 mV at tt and 52 mV at ss_hot.
-A trim that made the vbn feed 1.3 % narrower than its unit and the nb feed
+At ss_cold the row reads 574 mV, because the outputs sit at the rail until
+about 1 us after bias_en (see the next entry). A trim that made the vbn feed 1.3 % narrower than its unit and the nb feed
 1 % wider gave -7 to 25 mV static and a startup row of 1.4 mV at tt, 18.7 mV
 at ss_hot, 5.4 mV at ff_hot and 281 mV at ss_cold. With it, though, the wakeup
 deck stopped at tt ("trouble with node iref" at 1.06 us) and the DC operating
