@@ -37,9 +37,10 @@ cloadn outn 0 1.2p
 .control
 save v(ready) v(en) v(outp) v(outn) v(vdd) i(vdd) i(vvcm)
 
-* A 5 ns step limit holds with the clock and enable fed through 1 kOhm, wire
-* estimates on every net and no floating node in the bias bank. Without them
-* Newton diverged at clock edges unless the step was held to 0.25 ns.
+* A 5 ns step limit needs the clock and enable fed through 1 kOhm, wire
+* estimates on every net and no floating node in the bias bank. Even so it is
+* marginal: a 1 % change of two bias widths made it fail again, and 1 ns is
+* the fallback.
 tran 0.1n 10u 0 5n
 
 * a run cut short must give no figure
