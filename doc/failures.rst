@@ -353,3 +353,34 @@ ss_hot the CMFB has not pulled the common mode back when the shorts open
 (0.93 and 0.77 V), and at ss_hot the release step is 128 % of the final
 output. This is not mended here: it needs stage 1 to hold its outputs up as
 the loads arrive, or the loads to follow stage 1.
+
+Start-up at ss_cold held by the catch bias
+------------------------------------------
+
+With the start-up boost, the startup row on the extracted core read 364 mV at
+ss_cold (``signoff sim signoff/meeda.toml startup --corner ss_cold``). The
+outputs reach the rail about 150 ns after bias_en and stay there for about
+1 us. The taps then cut pair B off, and the catch devices turn on only once
+its common source has risen to 1.05 V, where pair B's tail has 30 mV left and
+carries a fraction of its current. The summing nodes then lose more than the
+cmc sinks can give back, and y1 charges with about 1.5 uA. A vbc diode four
+times wider (lower catch bias) together with the CMFB degeneration cut from
+l=6u to l=4u and the vbn feed 1.7 % narrower gave 13.6, 9.8 and 7.1 mV at
+ss_cold, ss_hot and ff_hot on the extracted core, at the cost of 0.55 uA of
+catch current at ff_hot in operation. That variant was not kept, because the
+startup transient at tt and the wakeup transients at tt and ss_cold then
+stopped with "timestep too small" (see the next entry). Widening the catch
+devices threefold alone changed nothing, and moving the vbc diode's well to
+vdd made it worse (730 mV).
+
+Whole-circuit transients at ss_cold on the extracted core
+---------------------------------------------------------
+
+On the extracted core the wakeup and pdown runs at ss_cold stop at their first
+step (6.6 ps, "timestep too small", trouble with vvcm) with the committed
+circuit (``signoff sim signoff/meeda.toml wakeup --corner ss_cold``). A 100 Ohm
+source on vcm moved the failure into the operating point, and a 200 ns ramp of
+vdd and vcm from zero let pdown run to 1.44 us before it stopped. The other
+three corners run through. The cause is the same nearly singular matrix as in
+the entry on the transient divergence, and it is not cured yet, so the rows
+that these runs feed stand as not measured at ss_cold.
