@@ -43,75 +43,82 @@ Every row is held at the worst of the four corners unless it names one. The
 corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C)
 and ff_hot (1.32 V, 85 C), with the slow and fast resistor and capacitor corners.
 
-Every figure below comes from the schematic (hand-written netlists with
-estimated wire loads, the sequencer as synthesised kit cells), in the sign-off
-run `signoff run signoff/meeda.toml` made by `bash .ci/run` in a fresh clone
-of commit 8691b27, and again of 2eceec2 with the same figures. Typ is the tt corner, and min and max span the four corners.
+Every figure below comes from the sign-off run `signoff run signoff/meeda.toml`
+made by `bash .ci/run` in a fresh clone of commit @CICOMMIT@ with an empty HOME.
+meeda_core (the FDDA and its CMFB) is simulated as extracted from its layout
+(capacitance only). The bias bank and the gain network are hand-written
+netlists with estimated wire loads, and the sequencer is synthesised kit cells.
+Typ is the tt corner, and min and max span the corners that gave a figure.
 Offset, CMRR and PSRR come from the mismatch samples at tt.
 
-| Parameter | Bench | Min | Typ | Max | Unit | Specification |
-|---|---|---|---|---|---|---|
-| Closed-loop gain after wake-up | wakeup | 10.91 | 10.91 | 10.95 | V/V | 10.78 to 11.22 |
-| Closed-loop -3 dB bandwidth into 1 pF | ac | 2.41 | 3.21 | 3.41 | MHz | at least 1.5 |
-| Input-referred offset, sigma of 100 samples | offset | | 0.60 | | mV | at most 1.5 |
-| Input-referred noise at 500 kHz | noise | 13.5 | 15.4 | 18.1 | nV/rtHz | at most 20 |
-| THD, 20 mV peak at 100 kHz | thd | 0.048 | 0.048 | 0.051 | % | at most 0.5 |
-| Wake-up to 1 % of final output | wakeup | 0.90 | 1.01 | 1.17 | us | at most 2 |
-| Power-down current, vdd and vcm | pdown | 0.31 | 0.38 | 0.77 | uA | at most 1 |
-| Active power | wakeup | | 0.39 | | mW | at most 0.8 at tt |
-| Differential phase margin | stb | 84.5 | 84.6 | 85.8 | deg | at least 60 |
-| Common-mode phase margin | stb | 66.2 | 73.3 | 78.6 | deg | at least 45 |
-| Output common-mode error 1 us after start from a rail | startup | 7.5 | 8.1 | 8.9 | mV | at most 20 |
-| CMRR at 100 kHz, least of 30 samples | cmrr | 84.0 | | | dB | at least 60 (stretch) |
-| Input-referred PSRR at 100 kHz, least of 30 samples | psrr | 91.1 | | | dB | at least 45 (stretch) |
+@TABLE@
 
-The worst corner is ss_hot for bandwidth, noise and wake-up, ff_hot for
-power-down current and both phase margins. The op bench, which has no row,
-gives a least margin from saturation of 85 mV over all devices and a supply
-current of 327 uA at tt (`signoff sim signoff/meeda.toml op --corner tt`).
-The model, the sequencer's own bench and its OpenROAD flow are not built yet,
-so their rows stand open in `signoff/pending`.
+The gain at the input common-mode ends (gain_cm) is a row of our own, held to
+the specification's gain limits at 0.10 and 0.40 V. Rows marked open stand in
+`signoff/pending` with their cause. At ss_cold the whole-circuit transients on
+the extracted core stop at their first step, so the wake-up, gain and
+power-down rows have no figure there.
 
 ## Wake-up
 
-The sequencer counts the 8 MHz clock after a two-flop synchroniser and releases
-the bias, then the common-mode feedback, then the output shorts. The table
-gives the times after the enable edge from the whole circuit in transistors
-(`signoff sim signoff/meeda.toml wakeup --corner tt`, schematic), against the
-latest times that the synchroniser allows.
+The sequencer gates the 8 MHz clock with en in the first cell that it meets,
+passes the enable through a two-flop synchroniser and then counts the clock. It
+releases the bias, then the common-mode feedback, then the output shorts, and
+raises ready last. The bias bank carries a self-timed start-up boost for the
+first 500 to 600 ns after bias_en, so that the sinks and tails are within about
+1 % of their final current before cmfb_en rises. The timed run raises en while
+the clock is low. The runs outside the rows (en just after a clock edge, en
+toggled during the sequence, slow clock edges, bias settling) are recorded in
+`doc/recorded_runs.rst`.
 
 | Event | Measured at tt | Latest |
 |---|---|---|
-| bias_en high | 247 ns | 250 ns |
-| cmfb_en high | 622 ns | 625 ns |
-| short_en low | 872 ns | 875 ns |
-| output within 1 % of final | 1008 ns | 2000 ns (specification) |
-| ready high | 1872 ns | 1875 ns |
+| bias_en high | 157 ns | 250 ns |
+| cmfb_en high | 532 ns | 625 ns |
+| short_en low | 782 ns | 875 ns |
+| ready high | 1782 ns | 1875 ns |
 
-![Wake-up at tt](doc/wakeup_tt.png)
+The times come from `signoff sim signoff/meeda.toml wakeup --corner tt` on the
+schematic (recorded runs). Note that the release is still not the small step
+that the plan aims at. The boost brings the stage-2 loads on before stage 1
+leaves its power-down clamp, so the outputs rise toward vdd behind the weak
+shorts, vcm carries 58 to 137 uA at its peak, and at ss_hot the release step is
+larger than the final output. The wake-up still meets its limit at the corners
+that run, and the point is open in `signoff/pending`.
 
-The plot is drawn by `doc/plot_wakeup.py` from that run's `wakeup.raw`. Note
-that the output is still held near zero when the shorts open, because the bias
-lines take several hundred nanoseconds to settle. The release is therefore a
-full 220 mV step rather than the small one the plan aimed at, and the peak
-current into vcm is 72 uA at tt. The wake-up still meets its limit at every
-corner, and the point stays open in `signoff/pending`.
+![Wake-up at tt, first cut](doc/wakeup_tt.png)
+
+The plot is the first cut's and is drawn by `doc/plot_wakeup.py` from a
+`wakeup.raw`. It has not been redrawn for this circuit.
+
+## Layout
+
+meeda_core is drawn by `layout/draw_core.py` (gdstk, with the kit's PCells
+generated one at a time through KLayout's Python) as a common-centroid unit
+array: pairs A and B in one 2-D centroid with dummies, tails side by side,
+sinks interdigitated, and the capacitors, resistors and stage 2 mirrored about
+the centre line. `layout/README.md` gives the floorplan. The core measures
+235 by 283 um (@AREA@ um2 in LVS), against the plan's target of 40,000 um2,
+which stays open in `signoff/pending`. Our own script, `layout/check_rules.py`,
+measures the latch-up tie distance (LU.b) and the space beside wide metal on the
+same GDS.
+
+![meeda_core layout](doc/meeda_core_layout.png)
 
 ## Status of the views
 
 | View | Status |
 |---|---|
-| Schematic | hand-written SPICE for every block, with estimated wire loads |
-| Simulation | every locked transistor row has a bench, see the table above |
-| Layout | not drawn yet |
-| Extraction | not done yet |
-| DRC | not run, there is no layout yet |
-| LVS | not run, there is no layout yet |
-| Sequencer | synthesised onto the kit's cells at build time and simulated in transistors |
+| Schematic | hand-written SPICE for every block; bias bank and gain network with estimated wire loads |
+| Layout | meeda_core drawn by `layout/draw_core.py`; the bias bank and gain network are not drawn |
+| DRC | meeda_core clean in the kit's KLayout deck (`signoff run signoff/meeda_core.toml`) |
+| LVS | meeda_core matches `circuits/meeda_core.sp` and its two subcircuits |
+| Extraction | meeda_core, capacitance only; every row of both configurations runs on it |
+| Own rule script | worst LU.b distance and least wide-metal spacing margin, rows of our own |
+| Simulation | every locked transistor row has a bench; startup open, and wakeup, gain and power-down not measured at ss_cold |
+| Sequencer | synthesised onto the kit's cells at build time and simulated in transistors; its own bench, reset test and flow are not built |
 | Python model | not written yet |
-
-Every figure so far comes from the schematic. What is still open, and why,
-is listed in `signoff/pending`, which the sign-off run prints.
+| Datasheet | not written yet |
 
 ## Tools
 
@@ -120,36 +127,42 @@ The project needs these on the machine:
 - `signoff`, the sign-off command. It runs the benches at every corner and
   across mismatch and holds each figure to the locked limits. Only a run whose
   last line reads SIGNOFF PASS is signed off.
-- ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`.
+- ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, and KLayout's Python
+  module for the kit's PCells.
 - Yosys with read_slang built in, for the sequencer.
-- Python 3.11 with the packages in `requirements.txt` (numpy, spicelib, pytest).
+- Python 3.11 with the packages in `requirements.txt` (numpy, spicelib, pytest,
+  matplotlib, gdstk, klayout).
 
 ## Running
 
 `make` synthesises the sequencer and runs the whole-circuit wake-up bench at tt,
 printing its figures. `make test` builds everything from source (the gm/ID
-tables and the sequencer netlist), runs the pytest cases of the measurement
-code and then `signoff run signoff/meeda.toml`. `bash .ci/run` installs what is
-missing and runs `make test`. One bench at one corner runs with
-`signoff sim signoff/meeda.toml BENCH --corner tt`.
+tables, the sequencer netlist and the layout of meeda_core), runs the pytest
+cases and then `signoff run` on `signoff/meeda.toml` and on
+`signoff/meeda_core.toml`. `bash .ci/run` installs what is missing and runs
+`make test`. One bench at one corner runs with
+`signoff sim signoff/meeda.toml BENCH --corner tt`. The op bench probes devices
+by name, so it needs `--schematic`, and `--at incm=0.1` moves its input common
+mode. `benches/crossings.toml` adds the crossing corners for single runs
+(`signoff sim benches/crossings.toml ac --corner ff_hot_low`).
 
-The whole of `bash .ci/run` took 11 to 12 minutes of wall time on 8 cores
-(56 to 60 CPU minutes) for commits 8691b27 and 2eceec2. The wake-up and power-down benches take about
-ten minutes a corner each, because their transient steps are held to 0.25 ns.
+The whole of `bash .ci/run` took @CITIME@ of wall time on 8 cores for commit
+@CICOMMIT@. The wake-up and power-down benches now run with a 5 ns step limit.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `circuits/` | one SPICE subcircuit a block: meeda_fdda, meeda_cmfb, meeda_bias, meeda_gain, the meeda_core wrapper and the analog top meeda |
+| `circuits/` | one SPICE subcircuit a block: meeda_fdda, meeda_cmfb, meeda_bias, meeda_gain, the drawn cell meeda_core and the analog top meeda |
+| `layout/` | the layout script of meeda_core and our own rule script |
 | `rtl/` | the wake-up sequencer meeda_seq |
 | `scripts/` | the sequencer's synthesis onto kit cells and its SPICE netlist writer |
-| `benches/` | one ngspice deck a bench |
+| `benches/` | one ngspice deck a bench, and the crossing corners |
 | `meeda/` | measurement code that reads ngspice raw files (offset, THD, settling) |
 | `sizing/` | the gm/ID sweep, its generated tables and the sizing script |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest cases, their generated waveforms in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | the design review of the plan and the design failures met on the way |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `tests/` | pytest cases, their generated inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `doc/` | the design review, the design failures, the recorded runs and the plots |
 
 ## Design notes
 
@@ -158,15 +171,19 @@ The design follows the architecture with the fixes of its design review
 netlists.
 
 - The loop balances the two pairs' currents, not their voltages, so the gain
-  is 11 gmA/gmB. Both pairs use the same units and their tails are long devices
-  placed side by side.
+  is 11 gmA/gmB. Both pairs use the same units, and their tails are l=7u units
+  placed side by side, so that the gain holds at input common modes of 0.10
+  and 0.40 V.
+- The folding sinks run near an inversion coefficient of 1, so that the
+  summing nodes sit near 0.19 V at ff_hot and pair A stays saturated with its
+  input at 0.10 V.
 - When the outputs start high the divider cuts pair B off. Two catch PMOS on
   pair B's common source then carry its tail current into both summing nodes,
-  so the folded common-mode current stays put and the amplifier can't latch.
+  so the folded common-mode current stays put.
 - The common-mode loop has a feedback factor of 1, so the CMFB pair is
-  degenerated to keep its crossover below 5 MHz.
-- The output shorts are weak (3 to 20 kOhm) on purpose. The amplifier drives
-  its output behind them before they open, so the release is a small step.
+  degenerated to keep its crossover below 3 MHz. Its sense taps (senp, senn)
+  are ports of meeda_core, joined to the outputs in the analog top, so that the
+  stb bench can break both loops at the outputs of the extracted core.
 - In power-down every path from vdd or vcm to vss passes through a PMOS with
   its gate at vdd or a short-channel NMOS with its gate at vss, because long
   sg13_lv NMOS devices leak at 85 C.
