@@ -44,14 +44,35 @@ corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C)
 and ff_hot (1.32 V, 85 C), with the slow and fast resistor and capacitor corners.
 
 Every figure below comes from the sign-off run `signoff run signoff/meeda.toml`
-made by `bash .ci/run` in a fresh clone of commit @CICOMMIT@ with an empty HOME.
+made by `bash .ci/run` in a fresh clone of commit 2d6e808 with an empty HOME.
 meeda_core (the FDDA and its CMFB) is simulated as extracted from its layout
 (capacitance only). The bias bank and the gain network are hand-written
 netlists with estimated wire loads, and the sequencer is synthesised kit cells.
 Typ is the tt corner, and min and max span the corners that gave a figure.
 Offset, CMRR and PSRR come from the mismatch samples at tt.
 
-@TABLE@
+| Parameter | Bench | Min | Typ | Max | Unit | Specification |
+|---|---|---|---|---|---|---|
+| Closed-loop -3 dB bandwidth into 1 pF | ac | 3.55 | | 5.19 | MHz | at least 1.5 |
+| Input-referred offset, sigma of 100 samples | offset | | 0.31 | | mV | at most 1.5 |
+| Input-referred noise at 500 kHz | noise | 11.8 | | 15.8 | nV/rtHz | at most 20 |
+| THD, 20 mV peak at 100 kHz | thd | 0.029 | | 0.040 | % | at most 0.5 |
+| DC gain at input common mode 0.10 V | gain_cm | 10.81 | | 10.87 | V/V | 10.78 to 11.22 (own row) |
+| DC gain at input common mode 0.40 V | gain_cm | 10.975 | | 10.986 | V/V | 10.78 to 11.22 (own row) |
+| Output common-mode error 1 us after start from a rail | startup | 19.1 | | 627 | mV | at most 20, open |
+| Wake-up, gain after wake-up, active power | wakeup | | | | | not measured at tt and ss_cold, open |
+| Power-down current | pdown | | | | uA | not measured at ss_cold, open |
+| Differential and common-mode phase margin | stb | | | | deg | not measured at ss_cold, open |
+| CMRR at 100 kHz, least of 30 samples | cmrr | 97.6 | | | dB | at least 60 (stretch) |
+| Input-referred PSRR at 100 kHz, least of 30 samples | psrr | 85.7 | | | dB | at least 45 (stretch) |
+
+The worst corner is ss_hot for bandwidth and noise, ff_hot for the gain at
+0.10 V and ss_cold for the start-up error. In single runs on the extracted core
+(`signoff sim signoff/meeda.toml stb --corner ff_hot`) the phase margins at
+ff_hot are 74.7 deg (differential) and 54.6 deg (common mode), with 48.2 dB of
+DC loop gain. In `signoff run signoff/meeda_core.toml` the bandwidth of the core
+alone is at least 3.55 MHz, the worst LU.b distance 10.7 um and the least
+wide-metal spacing margin 0.66 um.
 
 The gain at the input common-mode ends (gain_cm) is a row of our own, held to
 the specification's gain limits at 0.10 and 0.40 V. Rows marked open stand in
@@ -98,7 +119,7 @@ generated one at a time through KLayout's Python) as a common-centroid unit
 array: pairs A and B in one 2-D centroid with dummies, tails side by side,
 sinks interdigitated, and the capacitors, resistors and stage 2 mirrored about
 the centre line. `layout/README.md` gives the floorplan. The core measures
-235 by 283 um (@AREA@ um2 in LVS), against the plan's target of 40,000 um2,
+235 by 283 um (66,536 um2 in LVS), against the plan's target of 40,000 um2,
 which stays open in `signoff/pending`. Our own script, `layout/check_rules.py`,
 measures the latch-up tie distance (LU.b) and the space beside wide metal on the
 same GDS.
@@ -146,8 +167,11 @@ by name, so it needs `--schematic`, and `--at incm=0.1` moves its input common
 mode. `benches/crossings.toml` adds the crossing corners for single runs
 (`signoff sim benches/crossings.toml ac --corner ff_hot_low`).
 
-The whole of `bash .ci/run` took @CITIME@ of wall time on 8 cores for commit
-@CICOMMIT@. The wake-up and power-down benches now run with a 5 ns step limit.
+The whole of `bash .ci/run` took 33 minutes (1971 s) of wall time on 8 cores for commit
+2d6e808, while single-bench design runs shared the machine. That run ended
+SIGNOFF FAIL on `signoff/meeda.toml` because the stb rows at ss_cold were not yet
+on the pending list; with them added, `signoff run signoff/meeda_core.toml` was
+run in the same clone and ended SIGNOFF OPEN. The meeda run was not repeated. The wake-up and power-down benches now run with a 5 ns step limit.
 
 ## Layout of the repository
 
