@@ -35,6 +35,10 @@ iprn 0 an dc 0 ac 0
 cloadp outp 0 1.2p
 cloadn outn 0 1.2p
 
+* The operating point at ss_cold on the extracted core did not converge with the
+* default 1 pA current tolerance
+.option abstol=1e-9
+
 .control
 save ap an outp outn vprp#branch vprn#branch
 
