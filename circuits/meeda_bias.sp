@@ -46,7 +46,10 @@ xmdq sq vbq vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=5.3p ad=5.3p ps=31.06u pd=31
 xmcq vbq vbpc sq vdd sg13_lv_pmos w=38u l=0.5u ng=4 as=8.645p ad=8.645p ps=49.32u pd=49.32u
 
 * vbq outputs, 10 uA each
-xmpon qn vbq vdd vdd sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* The vbn feed is 2.7 % narrower than its unit. The CMFB has little DC gain, and this
+* ratio of sink to tail current centres the static output common mode over the corners
+* (about -7 to +13 mV at start-up).
+xmpon qn vbq vdd vdd sg13_lv_pmos w=9.73u l=1u ng=1 as=3.3082p ad=3.3082p ps=20.14u pd=20.14u
 xmpcn vbn vbpc qn vdd sg13_lv_pmos w=19u l=0.5u ng=2 as=5.035p ad=5.035p ps=29.56u pd=29.56u
 * the vbnc stack sits near 0.75 V at ss_cold, so its source has no cascode
 xmponc vbnc vbq vdd vdd sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
@@ -65,7 +68,9 @@ xmdnc3 vbnc vbnc na vss sg13_lv_nmos w=40u l=4u ng=5 as=8.8p ad=8.8p ps=50.2u pd
 
 * Catch bias, a PMOS diode near 0.5 V that tracks the pair's threshold
 * well at its own source like pair B; the switch under it opens the path in power-down
-xmdc vbc nc nc vbc sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* w=32u holds vbc low enough that at ss_cold the catch devices take pair B's tail
+* before it leaves saturation. They then take about 0.5 uA from pair B at ff_hot.
+xmdc vbc nc nc vbc sg13_lv_pmos w=32u l=0.5u ng=4 as=7.28p ad=7.28p ps=41.82u pd=41.82u
 xmswc nc on vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Boost timer
@@ -199,11 +204,11 @@ xmtpp vbp boostb bp vdd sg13_lv_pmos w=240u l=0.13u ng=24 as=47.1p ad=47.1p ps=2
 xmtqn gqb feed vbq vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmtqp gqb feedb vbq vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmpugq gqb feed vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* four units of the main feed and its cascode
-xmqbn1 qbn gqb vdd vdd sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xmqbn2 qbn gqb vdd vdd sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xmqbn3 qbn gqb vdd vdd sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xmqbn4 qbn gqb vdd vdd sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* four units of the main feed, trimmed alike, and its cascode
+xmqbn1 qbn gqb vdd vdd sg13_lv_pmos w=9.73u l=1u ng=1 as=3.3082p ad=3.3082p ps=20.14u pd=20.14u
+xmqbn2 qbn gqb vdd vdd sg13_lv_pmos w=9.73u l=1u ng=1 as=3.3082p ad=3.3082p ps=20.14u pd=20.14u
+xmqbn3 qbn gqb vdd vdd sg13_lv_pmos w=9.73u l=1u ng=1 as=3.3082p ad=3.3082p ps=20.14u pd=20.14u
+xmqbn4 qbn gqb vdd vdd sg13_lv_pmos w=9.73u l=1u ng=1 as=3.3082p ad=3.3082p ps=20.14u pd=20.14u
 xmcbn1 bn pcb qbn vdd sg13_lv_pmos w=19u l=0.5u ng=2 as=5.035p ad=5.035p ps=29.56u pd=29.56u
 xmcbn2 bn pcb qbn vdd sg13_lv_pmos w=19u l=0.5u ng=2 as=5.035p ad=5.035p ps=29.56u pd=29.56u
 xmcbn3 bn pcb qbn vdd sg13_lv_pmos w=19u l=0.5u ng=2 as=5.035p ad=5.035p ps=29.56u pd=29.56u

@@ -23,8 +23,9 @@ xmt1c s1 vbp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=5
 xmt2c s2 vbp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
 
 * Degeneration
-* keeps the loop's crossover below 3 MHz at every corner
-xrdeg s1 s2 vss rhigh w=0.5u l=6u
+* keeps the loop's crossover below 3 MHz at every corner; l=5u rather than 6u for the
+* DC gain that sets the static output common mode
+xrdeg s1 s2 vss rhigh w=0.5u l=5u
 
 * Pair, wells at their own sources
 * l=0.5u keeps its gate small against the sense bypasses, so the sense pole stays high

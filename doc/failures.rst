@@ -254,9 +254,6 @@ the core's outputs and everything they drive. On the extracted core the
 common-mode phase margin at ff_hot reads 53.9 deg, against 56.3 deg on the
 schematic.
 
-2.5 to 16.2 mV at 1.0 us, so the core itself settles in time. The start-up
-boost in the bias bank is what closes this row.
-
 Transient divergence at clock edges
 -----------------------------------
 
@@ -384,3 +381,37 @@ vdd and vcm from zero let pdown run to 1.44 us before it stopped. The other
 three corners run through. The cause is the same nearly singular matrix as in
 the entry on the transient divergence, and it is not cured yet, so the rows
 that these runs feed stand as not measured at ss_cold.
+
+Current tolerance in power-down
+-------------------------------
+
+The real cause of the stopped whole-circuit transients was the default
+absolute current tolerance of 1 pA. In power-down most branch currents of the
+extracted core sit near a pA, so Newton kept failing the current test, cut the
+step and stopped where a clock edge needed a few iterations. In a scratch copy
+of the wakeup deck at tt, 1 us of the run took more than four minutes and did
+not finish with the default, and 25 s with ``abstol=1e-10`` or a 1 GOhm node
+shunt. The tolerance alone was not enough everywhere: with ``abstol=1e-10`` the
+wakeup run at ss_cold stopped at 2.25 us ("trouble with node clk"), and with
+``abstol=1e-9`` the pdown run at ss_cold stopped at 1.88 us ("trouble with
+node iref"). A 2 ns step limit, ``trtol=1``, ``gmin=1e-11`` or a 1 TOhm node
+shunt each carried those runs through. The whole-circuit decks and stb now use
+``abstol=1e-9`` with ``rshunt=1e12``, which adds under 1 nA in all (pdown at
+ss_cold reads 0.0341 against 0.0334 uA without the shunt), and wakeup and
+pdown then ran at all four corners
+(``signoff sim signoff/meeda.toml wakeup pdown``). The stb operating point at
+ss_cold converged as well.
+
+Catch bias and sink trim, taken up again
+----------------------------------------
+
+With the transients converging, the lower catch bias (vbc diode w=32u) and the
+vbn feed 1.7 % narrower, with the CMFB degeneration at l=4u, ran through at
+every corner and gave a startup row of 24.4 mV at ss_cold and 20.2 mV at
+ss_hot (``signoff sim signoff/meeda.toml startup``, extracted core). The
+outputs were settled and high by the same amount from either rail, so that
+was static error. A 2.7 % narrower feed centred it (-7.0 to 13.2 mV), but left
+the common-mode phase margin at ff_hot at 46.9 deg (stb). With l=6u the margin
+was 55.5 deg and the start from vdd at ss_cold had not settled at 1.1 us
+(-76 mV). We kept l=5u: 6.0, 15.4, 12.9 and 8.2 mV at tt, ss_cold, ss_hot and
+ff_hot, and 51.7 deg at ff_hot.
