@@ -44,7 +44,7 @@ corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C)
 and ff_hot (1.32 V, 85 C), with the slow and fast resistor and capacitor corners.
 
 Every figure below comes from the sign-off run `signoff run signoff/meeda.toml`
-made by `bash .ci/run` in a fresh clone of commit 2d6e808 with an empty HOME.
+made by `bash .ci/run` in a fresh clone of commit ebfcc43 with an empty HOME.
 meeda_core (the FDDA and its CMFB) is simulated as extracted from its layout
 (capacitance only). The bias bank and the gain network are hand-written
 netlists with estimated wire loads, and the sequencer is synthesised kit cells.
@@ -53,32 +53,35 @@ Offset, CMRR and PSRR come from the mismatch samples at tt.
 
 | Parameter | Bench | Min | Typ | Max | Unit | Specification |
 |---|---|---|---|---|---|---|
-| Closed-loop -3 dB bandwidth into 1 pF | ac | 3.55 | | 5.19 | MHz | at least 1.5 |
+| Closed-loop -3 dB bandwidth into 1 pF | ac | 3.52 | | 5.17 | MHz | at least 1.5 |
 | Input-referred offset, sigma of 100 samples | offset | | 0.31 | | mV | at most 1.5 |
 | Input-referred noise at 500 kHz | noise | 11.8 | | 15.8 | nV/rtHz | at most 20 |
-| THD, 20 mV peak at 100 kHz | thd | 0.029 | | 0.040 | % | at most 0.5 |
-| DC gain at input common mode 0.10 V | gain_cm | 10.81 | | 10.87 | V/V | 10.78 to 11.22 (own row) |
-| DC gain at input common mode 0.40 V | gain_cm | 10.975 | | 10.986 | V/V | 10.78 to 11.22 (own row) |
-| Output common-mode error 1 us after start from a rail | startup | 19.1 | | 627 | mV | at most 20, open |
-| Wake-up, gain after wake-up, active power | wakeup | | | | | not measured at tt and ss_cold, open |
-| Power-down current | pdown | | | | uA | not measured at ss_cold, open |
-| Differential and common-mode phase margin | stb | | | | deg | not measured at ss_cold, open |
-| CMRR at 100 kHz, least of 30 samples | cmrr | 97.6 | | | dB | at least 60 (stretch) |
-| Input-referred PSRR at 100 kHz, least of 30 samples | psrr | 85.7 | | | dB | at least 45 (stretch) |
+| THD, 20 mV peak at 100 kHz | thd | 0.031 | | 0.040 | % | at most 0.5 |
+| Gain after wake-up, 20 mV input | wakeup | 10.946 | 10.946 | 10.983 | V/V | 10.78 to 11.22 |
+| DC gain at input common mode 0.10 V | gain_cm | 10.84 | 10.84 | 10.89 | V/V | 10.78 to 11.22 (own row) |
+| DC gain at input common mode 0.40 V | gain_cm | 10.977 | | 11.030 | V/V | 10.78 to 11.22 (own row) |
+| Wake-up time, en to settled output | wakeup | 0.858 | 0.858 | 1.388 | us | at most 2 |
+| Active power | wakeup | | 0.656 | | mW | at most 0.8 at tt |
+| Power-down current, clock running | pdown | 0.029 | | 0.489 | uA | at most 1 |
+| Differential phase margin | stb | 74.9 | | 78.1 | deg | at least 60 |
+| Common-mode phase margin | stb | 51.7 | | 68.9 | deg | at least 45 |
+| Output common-mode error 1 us after start from a rail | startup | 6.0 | 6.0 | 15.4 | mV | at most 20 |
+| CMRR at 100 kHz, least of 30 samples | cmrr | 97.2 | | | dB | at least 60 (stretch) |
+| Input-referred PSRR at 100 kHz, least of 30 samples | psrr | 82.9 | | | dB | at least 45 (stretch) |
 
-The worst corner is ss_hot for bandwidth and noise, ff_hot for the gain at
-0.10 V and ss_cold for the start-up error. In single runs on the extracted core
-(`signoff sim signoff/meeda.toml stb --corner ff_hot`) the phase margins at
-ff_hot are 74.7 deg (differential) and 54.6 deg (common mode), with 48.2 dB of
-DC loop gain. In `signoff run signoff/meeda_core.toml` the bandwidth of the core
-alone is at least 3.55 MHz, the worst LU.b distance 10.7 um and the least
+The worst corner is ss_hot for bandwidth and noise, ss_cold for the wake-up
+time and the start-up error, and ff_hot for the phase margins and the
+power-down current. In a single run on the extracted core
+(`signoff sim signoff/meeda.toml stb --corner ff_hot`) the DC loop gain at
+ff_hot is 48.0 dB. In `signoff run signoff/meeda_core.toml` the bandwidth of the
+core alone is at least 3.52 MHz, the worst LU.b distance 10.7 um and the least
 wide-metal spacing margin 0.66 um.
 
 The gain at the input common-mode ends (gain_cm) is a row of our own, held to
-the specification's gain limits at 0.10 and 0.40 V. Rows marked open stand in
-`signoff/pending` with their cause. At ss_cold the whole-circuit transients on
-the extracted core stop at their first step, so the wake-up, gain and
-power-down rows have no figure there.
+the specification's gain limits at 0.10 and 0.40 V. Every locked transistor row
+is met at every corner with the core extracted. The aims that are still missed
+(the release step and vcm current at wake-up, the power target of 0.6 mW at tt
+and the core's area) stand in `signoff/pending` with their cause.
 
 ## Wake-up
 
@@ -100,17 +103,19 @@ toggled during the sequence, slow clock edges, bias settling) are recorded in
 | ready high | 1782 ns | 1875 ns |
 
 The times come from `signoff sim signoff/meeda.toml wakeup --corner tt` on the
-schematic (recorded runs). Note that the release is still not the small step
-that the plan aims at. The boost brings the stage-2 loads on before stage 1
-leaves its power-down clamp, so the outputs rise toward vdd behind the weak
-shorts, vcm carries 58 to 137 uA at its peak, and at ss_hot the release step is
-larger than the final output. The wake-up still meets its limit at the corners
-that run, and the point is open in `signoff/pending`.
+extracted core. Note that the release is still not the small step that the
+plan aims at. The boost brings the stage-2 loads on before stage 1 leaves its
+power-down clamp, so the outputs rise behind the weak shorts, vcm carries 58 to
+133 uA at its peak, and the differential output overshoots to about 0.8 V at
+tt before the shorts open. The release step is 1.3 % (ff_hot) to 242 %
+(ss_cold) of the final output. The wake-up still meets its limit at every
+corner, and the point is open in `signoff/pending`.
 
-![Wake-up at tt, first cut](doc/wakeup_tt.png)
+![Wake-up at tt, extracted core](doc/wakeup_tt.png)
 
-The plot is the first cut's and is drawn by `doc/plot_wakeup.py` from a
-`wakeup.raw`. It has not been redrawn for this circuit.
+The plot is drawn by `doc/plot_wakeup.py` from the `wakeup.raw` of
+`signoff sim signoff/meeda.toml wakeup --corner tt` on the extracted core, with
+the circuit of commit ebfcc43.
 
 ## Layout
 
@@ -136,7 +141,7 @@ same GDS.
 | LVS | meeda_core matches `circuits/meeda_core.sp` and its two subcircuits |
 | Extraction | meeda_core, capacitance only; every row of both configurations runs on it |
 | Own rule script | worst LU.b distance and least wide-metal spacing margin, rows of our own |
-| Simulation | every locked transistor row has a bench; startup open, and wakeup, gain and power-down not measured at ss_cold |
+| Simulation | every locked transistor row has a bench and is met at every corner on the extracted core |
 | Sequencer | synthesised onto the kit's cells at build time and simulated in transistors; its own bench, reset test and flow are not built |
 | Python model | not written yet |
 | Datasheet | not written yet |
@@ -167,11 +172,11 @@ by name, so it needs `--schematic`, and `--at incm=0.1` moves its input common
 mode. `benches/crossings.toml` adds the crossing corners for single runs
 (`signoff sim benches/crossings.toml ac --corner ff_hot_low`).
 
-The whole of `bash .ci/run` took 33 minutes (1971 s) of wall time on 8 cores for commit
-2d6e808, while single-bench design runs shared the machine. That run ended
-SIGNOFF FAIL on `signoff/meeda.toml` because the stb rows at ss_cold were not yet
-on the pending list; with them added, `signoff run signoff/meeda_core.toml` was
-run in the same clone and ended SIGNOFF OPEN. The meeda run was not repeated. The wake-up and power-down benches now run with a 5 ns step limit.
+The whole of `bash .ci/run` took 20 minutes (1221 s) of wall time on 8 cores
+for commit ebfcc43, with nothing else running. Both configurations ended
+SIGNOFF OPEN, with only the pending items open. The whole-circuit benches run
+with a 5 ns step limit, a current tolerance of 1 nA and a 1 TOhm shunt on every
+node, which adds under 1 nA to the power-down current.
 
 ## Layout of the repository
 
