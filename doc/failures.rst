@@ -415,3 +415,16 @@ the common-mode phase margin at ff_hot at 46.9 deg (stb). With l=6u the margin
 was 55.5 deg and the start from vdd at ss_cold had not settled at 1.1 us
 (-76 mV). We kept l=5u: 6.0, 15.4, 12.9 and 8.2 mV at tt, ss_cold, ss_hot and
 ff_hot, and 51.7 deg at ff_hot.
+
+Operating points only through the transient fallback
+----------------------------------------------------
+
+In the sign-off run of commit ebfcc43 every small-signal and DC deck on the
+extracted core reached its operating point only through ngspice's transient
+fallback, after Newton, gmin stepping and source stepping had failed. In a
+scratch copy of the ac deck at tt neither a 1 nA current tolerance, nor
+``itl1=1000``, nor 50 gmin and source steps, nor a 1 GOhm node shunt let the
+direct methods converge, and each run gave the same bandwidth (4.925 MHz)
+through the fallback. At ss, 1.32 V and -20 C the stb deck found no operating
+point at all (doc/crossings.rst). This is not mended yet. Node sets for the
+bias lines and the stage-1 outputs are the next thing to try.
