@@ -81,7 +81,9 @@ The gain at the input common-mode ends (gain_cm) is a row of our own, held to
 the specification's gain limits at 0.10 and 0.40 V. Every locked transistor row
 is met at every corner with the core extracted. The aims that are still missed
 (the release step and vcm current at wake-up, the power target of 0.6 mW at tt
-and the core's area) stand in `signoff/pending` with their cause.
+and the core's area) stand in `signoff/pending` with their cause, as do the
+crossing corners not yet run and the operating points that ngspice reaches
+only through its transient fallback.
 
 ## Wake-up
 
