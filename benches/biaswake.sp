@@ -37,11 +37,7 @@ xprobesink dsink vbn 0 0 sg13_lv_nmos w=26u l=4u ng=4 as=5.915p ad=5.915p ps=34.
 vprobetail dtail 0 0.75
 xprobetail dtail vbp vdd vdd sg13_lv_pmos w=70u l=7u ng=7 as=14.8p ad=14.8p ps=82.96u pd=82.96u
 
-* Branch currents sit near a pA in power-down, and Newton never met the default
-* 1 pA current tolerance there on the extracted core. 1 nA is still far below
-* the power-down current we measure. The 1 TOhm shunt on every node adds under
-* 1 nA in all and keeps nodes between two off devices from drifting.
-.option abstol=1e-9 rshunt=1e12
+.include $ROOT/benches/solver_options.sp
 
 .control
 save v(vbp) v(vbn) v(outp) v(outn) i(vprobesink) i(vprobetail) i(vvcm) v(bias_en) v(cmfb_en)

@@ -35,11 +35,7 @@ cloadnl outnl 0 1.2p
 * the outputs float in power-down, so the operating point holds them at the rails
 .ic v(outph)={vdd} v(outnh)={vdd} v(outpl)=0 v(outnl)=0
 
-* Branch currents sit near a pA in power-down, and Newton never met the default
-* 1 pA current tolerance there on the extracted core. 1 nA is still far below
-* the power-down current we measure. The 1 TOhm shunt on every node adds under
-* 1 nA in all and keeps nodes between two off devices from drifting.
-.option abstol=1e-9 rshunt=1e12
+.include $ROOT/benches/solver_options.sp
 
 .control
 save outph outnh outpl outnl vcm

@@ -35,11 +35,7 @@ xseq vdd 0 clk en bias_en cmfb_en short_en ready meeda_seq
 cloadp outp 0 1.2p
 cloadn outn 0 1.2p
 
-* Branch currents sit near a pA in power-down, and Newton never met the default
-* 1 pA current tolerance there on the extracted core. 1 nA is still far below
-* the power-down current we measure. The 1 TOhm shunt on every node adds under
-* 1 nA in all and keeps nodes between two off devices from drifting.
-.option abstol=1e-9 rshunt=1e12
+.include $ROOT/benches/solver_options.sp
 
 .control
 save v(outp) v(outn) v(inp) v(inn) v(en) v(bias_en) v(cmfb_en) v(short_en) v(ready) v(vdd) i(vdd) i(vvcm)
