@@ -105,7 +105,7 @@ toggled during the sequence, slow clock edges, bias settling) are recorded in
 | ready high | 1782 ns | 1875 ns |
 
 The times come from `signoff sim signoff/meeda.toml wakeup --corner tt` on the
-extracted core. Note that the release is still not the small step that the
+extracted core, with the circuit of commit ebfcc43. Note that the release is still not the small step that the
 plan aims at. The boost brings the stage-2 loads on before stage 1 leaves its
 power-down clamp, so the outputs rise behind the weak shorts, vcm carries 58 to
 133 uA at its peak, and the differential output overshoots to about 0.8 V at
