@@ -391,16 +391,16 @@ extracted core sit near a pA, so Newton kept failing the current test, cut the
 step and stopped where a clock edge needed a few iterations. In a scratch copy
 of the wakeup deck at tt, 1 us of the run took more than four minutes and did
 not finish with the default, against 25 s with ``abstol=1e-10`` and 28 s with
-a 1 GOhm node shunt. The tolerance alone was not enough everywhere: with ``abstol=1e-10`` the
-wakeup run at ss_cold stopped at 2.25 us ("trouble with node clk"), and with
-``abstol=1e-9`` the pdown run at ss_cold stopped at 1.88 us ("trouble with
-node iref"). A 2 ns step limit, ``trtol=1``, ``gmin=1e-11`` or a 1 TOhm node
-shunt each carried those runs through. The whole-circuit decks now use
-``abstol=1e-9`` with ``rshunt=1e12`` and stb the tolerance alone, which adds under 1 nA in all (pdown at
-ss_cold reads 0.0341 against 0.0334 uA without the shunt), and wakeup and
-pdown then ran at all four corners
-(``signoff sim signoff/meeda.toml wakeup pdown``). The stb operating point at
-ss_cold converged as well.
+a 1 GOhm node shunt. The tolerance alone was not enough everywhere. With
+``abstol=1e-10`` the wakeup run at ss_cold stopped at 2.25 us ("trouble with
+node clk"), and with ``abstol=1e-9`` the pdown run at ss_cold stopped at
+1.88 us ("trouble with node iref"). A 2 ns step limit, ``trtol=1``,
+``gmin=1e-11`` or a 1 TOhm node shunt each carried those runs through. The
+whole-circuit decks now use ``abstol=1e-9`` with ``rshunt=1e12``. The shunt
+adds under 1 nA in all (pdown at ss_cold reads 0.0341 against 0.0334 uA
+without it), and wakeup and pdown then ran at all four corners
+(``signoff sim signoff/meeda.toml wakeup pdown``). The stb deck uses the
+tolerance alone, and its operating point at ss_cold converged with it.
 
 Catch bias and sink trim, taken up again
 ----------------------------------------
@@ -426,5 +426,5 @@ scratch copy of the ac deck at tt neither a 1 nA current tolerance, nor
 ``itl1=1000``, nor 50 gmin and source steps, nor a 1 GOhm node shunt let the
 direct methods converge, and each run gave the same bandwidth (4.925 MHz)
 through the fallback. At ss, 1.32 V and -20 C the stb deck found no operating
-point at all (doc/crossings.rst). This is not mended yet. Node sets for the
+point at all (see Crossings). This is not mended yet. Node sets for the
 bias lines and the stage-1 outputs are the next thing to try.
