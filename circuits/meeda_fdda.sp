@@ -1,9 +1,16 @@
 * meeda_fdda: two-stage FDDA, PMOS pairs crossed at the summing nodes
-.subckt meeda_fdda vdd vss vpp vpn vnp vnn outp outn cmc vbp vbpc vbn vbnc vbc bias_en
+.subckt meeda_fdda vdd vss vpp vpn vnp vnn outp outn cmc vbp vbpc vbn vbnc vbc bias_en cmfb_en
 
 * Control buffer
 xinvn off bias_en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xinvp off bias_en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* hold = bias_en and not cmfb_en
+xnhn1 hold off vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnhn2 hold cmfb_en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnhp1 nh cmfb_en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xnhp2 hold off nh vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xinvhn holdb hold vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xinvhp holdb hold vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * Tails, side by side
 * 8 units of 10 uA each at the vbp diode's current per square; l=7u holds the Early
@@ -130,6 +137,16 @@ xccn2 zn outn cap_cmim w=28.87u l=28.87u
 * the Miller capacitors would otherwise hold stage 2 on and draw current from vcm through the shorts
 xmclp y1 off vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmcln y2 off vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Stage 2 held as a diode until the CMFB runs
+* The stage-2 loads come up with vbp long before stage 1 has lifted y1 and y2 from their
+* clamp, and with stage 2 off they pulled both outputs to the rail behind the shorts.
+* Tied to its output, stage 2 sits at its own operating point instead. y1 and y2 sit
+* near 0.58 V at ss_cold with 1.08 V, where an NMOS switch alone is off, so both kinds.
+xmhp outp hold y1 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmhn outn hold y2 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmhpp outp holdb y1 vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmhpn outn holdb y2 vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * Wire estimates, plain capacitors until the block is drawn
 .ends meeda_fdda

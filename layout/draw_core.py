@@ -265,7 +265,7 @@ def arrangement(devices):
                  + (pick(r"xfdda/xccn\d") + pick(r"xfdda/xrzn\d") + pick(r"xcmfb/xcsn") + pick(r"xcmfb/xrsn"))[::-1]))
 
     # stage-2 loads, top sources, PMOS cascodes, catch devices and the CMFB pair
-    rows.append(("P", pick(r"xfdda/xinvp|xcmfb/xinvap")
+    rows.append(("P", pick(r"xfdda/xinvp|xfdda/xnhp\d|xfdda/xinvhp|xfdda/xmhp\w|xcmfb/xinvap")
                  + mirrored(pick(r"xfdda/xmlp\d") + pick(r"xfdda/xmtop1") + pick(r"xfdda/xmpc1")
                             + pick(r"xfdda/xmcatch1") + pick(r"xcmfb/xmc1"),
                             pick(r"xfdda/xmln\d") + pick(r"xfdda/xmtop2") + pick(r"xfdda/xmpc2")
@@ -308,9 +308,9 @@ def arrangement(devices):
         rows.append(("N", dummies(part)))
 
     # NMOS cascodes, stage 2 and clamps mirrored, control devices at the ends
-    rows.append(("N", pick(r"xfdda/xinvn|xcmfb/xinvan")
-                 + mirrored(pick(r"xfdda/xmnc1") + pick(r"xfdda/xm2p") + pick(r"xfdda/xmclp"),
-                            pick(r"xfdda/xmnc2") + pick(r"xfdda/xm2n") + pick(r"xfdda/xmcln"))
+    rows.append(("N", pick(r"xfdda/xinvn|xfdda/xnhn\d|xfdda/xinvhn|xcmfb/xinvan")
+                 + mirrored(pick(r"xfdda/xmnc1") + pick(r"xfdda/xm2p") + pick(r"xfdda/xmclp") + pick(r"xfdda/xmhp"),
+                            pick(r"xfdda/xmnc2") + pick(r"xfdda/xm2n") + pick(r"xfdda/xmcln") + pick(r"xfdda/xmhn"))
                  + pick(r"xcmfb/xinvbn|xcmfb/xmsd|xcmfb/xmtie")))
     return rows
 
