@@ -39,11 +39,11 @@ cloadn outn 0 1.2p
 .control
 save v(outp) v(outn) v(inp) v(inn) v(en) v(bias_en) v(cmfb_en) v(short_en) v(ready) v(vdd) i(vdd) i(vvcm)
 
-* A 5 ns step limit needs the clock and enable fed through 1 kOhm, wire
-* estimates on every net and no floating node in the bias bank. Even so it is
-* marginal: a 1 % change of two bias widths made it fail again, and 1 ns is
-* the fallback.
-tran 0.1n 6u 0 5n
+* The step limit needs the clock and enable fed through 1 kOhm, wire
+* estimates on every net and no floating node in the bias bank. At 5 ns it
+* stayed marginal, and the run at ff_hot stopped at a clock edge after the
+* stage-2 hold was added, so the limit is 2 ns.
+tran 0.1n 6u 0 2n
 
 * a run cut short must give no figure
 let last = time[length(time) - 1]

@@ -143,8 +143,8 @@ xmcln y2 off vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 * clamp, and with stage 2 off they pulled both outputs to the rail behind the shorts.
 * Tied to its output, stage 2 sits at its own operating point instead. y1 and y2 sit
 * near 0.58 V at ss_cold with 1.08 V, where an NMOS switch alone is off, so both kinds.
-xmhp outp hold y1 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmhn outn hold y2 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmhp outp hold y1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmhn outn hold y2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmhpp outp holdb y1 vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmhpn outn holdb y2 vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 

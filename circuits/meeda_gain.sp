@@ -37,16 +37,25 @@ xinvap shb   short_en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p  ad=0.17
 xinvbn sh    shb      vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xinvbp sh    shb      vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
 
+* Gate lines through 120 kOhm
+* A hard edge on the switch gates pushed their channel charge into vcm as a
+* 0.2 ns spike of 54 uA at ff_hot when the shorts opened. With about 10 fF of
+* gate the edge now takes about a nanosecond.
+xrsh   sh    shg      vss rhigh w=0.5u l=40u
+xrshb  shb   shbg     vss rhigh w=0.5u l=40u
+
 * Output shorts
-* deliberately weak, 5.6 to 10.4 kOhm at vcm over the corners, so the live loop can
+* deliberately weak, 10 to 26 kOhm at vcm over the corners, so the live loop can
 * drive its full output against them before release; the NMOS carries most of it
-xswpn  outp  sh       vcm vss sg13_lv_nmos w=0.45u l=0.5u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
-xswpp  outp  shb      vcm vdd sg13_lv_pmos w=0.45u l=0.5u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
-xswnn  outn  sh       vcm vss sg13_lv_nmos w=0.45u l=0.5u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
-xswnp  outn  shb      vcm vdd sg13_lv_pmos w=0.45u l=0.5u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xswpn  outp  shg      vcm vss sg13_lv_nmos w=0.45u l=1u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xswpp  outp  shbg     vcm vdd sg13_lv_pmos w=0.45u l=1u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xswnn  outn  shg      vcm vss sg13_lv_nmos w=0.45u l=1u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xswnp  outn  shbg     vcm vdd sg13_lv_pmos w=0.45u l=1u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
 
 * Wire estimates, plain capacitors until the block is drawn
 cwmid  mid   vss 2f
 cwsh   sh    vss 3f
 cwshb  shb   vss 3f
+cwshg  shg   vss 2f
+cwshbg shbg  vss 2f
 .ends meeda_gain

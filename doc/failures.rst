@@ -428,3 +428,33 @@ direct methods converge, and each run gave the same bandwidth (4.925 MHz)
 through the fallback. At ss, 1.32 V and -20 C the stb deck found no operating
 point at all (see Crossings). This is not mended yet. Node sets for the
 bias lines and the stage-1 outputs are the next thing to try.
+
+Stage 2 held as a diode behind the shorts
+-----------------------------------------
+
+To keep the outputs off the rail behind the shorts, stage 2 is now tied to its
+own output through a switch from bias_en until cmfb_en, so that y1 and y2 wait
+at the stage-2 gate voltage that the loads' current sets. With NMOS switches
+alone the release step fell to 0.9 % at ss_hot but stayed at 136 % at ss_cold
+(``signoff sim signoff/meeda.toml wakeup`` at each corner, extracted core).
+There y1 sits at 0.58 V with a 1.08 V supply (op at ss_cold), where an NMOS
+switch does not conduct, and the outputs still rose to 1 V. Transmission gates
+(NMOS w=4u, PMOS w=8u) gave a release step of 0.06 to 0.9 % at all four
+corners. The peak vcm current fell from 58 to 133 uA to 39 to 56 uA. In
+power-down, though, the NMOS halves leaked from the shorted outputs into the
+clamped y1 and y2, and with the gate's own leakage the power-down current at
+ff_hot rose from 0.489 to 0.501 uA (``signoff sim signoff/meeda.toml pdown
+--corner ff_hot``). At w=1u it reads 0.493 uA, and the PMOS halves carry the
+hold where the NMOS ones are weak.
+
+The rest of the vcm current had two causes. While the bias lines come up, vbn
+leads vbp by about 20 ns, stage 1 pulls y1 and y2 down through the cascodes,
+and the held outputs dip to 0.17 V at ff_hot and 0.2 V at tt. And when the
+shorts opened, the switch gates' hard edge (0.05 ns at ff_hot) pushed their
+channel charge into vcm as a 0.2 ns spike of 54 uA. The shorts are now
+twice as long (10 to 26 kOhm at vcm over the corners, in a scratch op deck of
+meeda_gain alone, against the plan's 3 to 20 kOhm), and their gates are
+driven through 120 kOhm of rhigh. With NMOS halves of w=4u the peak vcm
+current was then 35.8 uA at ff_hot and 40.9 uA at tt, and with w=1u it is
+29.9 uA at ss_cold and 38.6 uA at tt, with a release step of 0.07 to 0.42 %.
+
