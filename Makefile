@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/meeda.toml
 CORNER ?= tt
 
-.PHONY: all wakeup build tables seq layout layout-picture sizing pytest signoff test clean
+.PHONY: all wakeup build tables seq layout layout-picture sizing pytest signoff test crossings clean
 
 all: wakeup
 
@@ -29,6 +29,19 @@ layout:
 # the picture in doc/, from the built layout
 layout-picture: layout
 	$(PYTHON) doc/plot_layout.py build/gds/meeda_core.gds doc/meeda_core_layout.png
+
+# the crossing corners, one run each, outside sign-off; op probes devices by
+# name and so runs on the schematic
+CROSSINGS := ss_cold_high ff_hot_low ff_cold ss_hot_fast_passives ss_cold_fast_passives ff_hot_slow_passives
+CROSSING_BENCHES := ac gain_cm stb startup noise wakeup pdown
+
+crossings: build
+	status=0; \
+	for corner in $(CROSSINGS); do \
+		signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner -j 2 --out build/crossings/$$corner || status=1; \
+		signoff sim benches/crossings.toml op --schematic --corner $$corner --out build/crossings/$$corner-op || status=1; \
+	done; \
+	exit $$status
 
 sizing:
 	$(PYTHON) sizing/size_devices.py
