@@ -2,7 +2,6 @@
 """Draw meeda_core as a common-centroid unit array and write build/gds/meeda_core.gds."""
 import argparse
 import math
-import math
 import os
 import re
 import sys
@@ -27,6 +26,7 @@ TRACK = 0.22  # M2 track and M1 trunk width
 RAIL = 1.0   # M3 supply rail width
 ROW_LIMIT = 200.0
 ROW_GAP = 0.6
+TRACK_SPACE = 0.5  # end to end, two nets on one track
 GAPS = {"P": 0.8, "N": 0.8, "R": 1.5, "C": 3.0}
 WELL_GAP = 2.8  # n-wells on different nets, 1.8 um apart
 
@@ -375,7 +375,7 @@ class Row:
             group[0], group[1] = snap(group[0] + shift), snap(group[1] + shift)
         self.left, self.right = self.elements[0].x, self.elements[-1].x + self.elements[-1].width
 
-        # tracks: signals on M2, supplies on an M3 rail
+        # signals on M2 tracks, supplies on an M3 rail
         def ordered(nets):
             return list(dict.fromkeys(net for net in nets if net not in SUPPLIES))
         self.bottom_nets = ordered(net for element in self.elements for _, net in element.bottom)
@@ -384,27 +384,56 @@ class Row:
         self.top_nets = [net for net in self.top_nets if net not in bulks] + bulks
         self.bottom_rail = any(net in SUPPLIES for element in self.elements for _, net in element.bottom)
         self.tapped = kind != "C"
+        self.drop = None
 
+    def pins(self, side):
+        """x of every signal pin in a band, the well taps included, by net."""
+        xs = {}
+        for element in self.elements:
+            for px, net in (element.bottom if side == "bottom" else element.top):
+                if net not in SUPPLIES:
+                    xs.setdefault(net, []).append(element.x + px)
+        if side == "top":
+            for x0, _, net in self.groups:
+                if net not in SUPPLIES:
+                    xs.setdefault(net, []).append(x0 + 0.5)
+        return xs
+
+    def place_tracks(self, trunk_nets):
+        """Tracks in each band, nets sharing one where their spans leave room; a trunk net runs out left."""
+        self.bottom_y, self.top_y = {}, {}
         floor = min(element.floor for element in self.elements)
         ceiling = max(element.ceiling for element in self.elements)
-        self.bottom_y = [snap(floor - 0.45 - k * PITCH) for k in range(len(self.bottom_nets))]
-        self.bottom_y_floor = floor - 0.4
-        lowest = self.bottom_y[-1] if self.bottom_y else self.bottom_y_floor
+        counts = {}
+        for side, nets, start, step in (("bottom", self.bottom_nets, floor - 0.45, -PITCH),
+                                        ("top", self.top_nets, ceiling + 0.45, PITCH)):
+            xs = self.pins(side)
+            spans = [(-math.inf if net in trunk_nets else min(xs[net]) - 0.2, max(xs[net]) + 0.2, net)
+                     for net in nets]
+            ends = []
+            for low, high, net in sorted(spans, key=lambda span: span[0]):
+                free = [k for k, end in enumerate(ends) if end + TRACK_SPACE <= low]
+                k = free[0] if free else len(ends)
+                if k == len(ends):
+                    ends.append(high)
+                ends[k] = high
+                (self.bottom_y if side == "bottom" else self.top_y)[net] = snap(start + k * step)
+            counts[side] = len(ends)
+
+        lowest = snap(floor - 0.45 - (counts["bottom"] - 1) * PITCH) if counts["bottom"] else floor - 0.4
+        self.lowest = lowest
         self.rail_y = snap(lowest - 0.75)
-        self.top_y = [snap(ceiling + 0.45 + k * PITCH) for k in range(len(self.top_nets))]
-        highest = self.top_y[-1] if self.top_y else ceiling
+        highest = snap(ceiling + 0.45 + (counts["top"] - 1) * PITCH) if counts["top"] else ceiling
         self.tap_y = snap(highest + 0.45)
         self.depth = snap(-(self.rail_y - RAIL / 2) if self.bottom_rail else -(lowest - 0.3))
         self.height = snap(self.tap_y + 1.0 + 0.3 if self.tapped else highest + 0.3)
         self.tap_span = (self.left, self.right)
-        self.drop = None
 
     def drop_onto(self, below):
         """Land this row's supply pins on the tap strip of the row below, in place of a rail of its own."""
         self.drop = below
         below.tap_span = (min(below.tap_span[0], self.left), max(below.tap_span[1], self.right))
-        lowest = self.bottom_y[-1] if self.bottom_y else self.bottom_y_floor
-        self.depth = snap(-(lowest - 0.3))
+        self.depth = snap(-(self.lowest - 0.3))
 
     def supply(self):
         return "vdd" if self.kind == "P" else "vss"
@@ -413,8 +442,20 @@ class Row:
         return [("bottom", net) for net in self.bottom_nets] + [("top", net) for net in self.top_nets]
 
 
+def trunk_nets(rows, ports):
+    """Every port, and every net met in two bands or more."""
+    seen = {}
+    for row in rows:
+        for band in row.bands():
+            seen.setdefault(band[1], set()).add((id(row), band[0]))
+    return [net for net, bands in seen.items() if len(bands) > 1 or net in ports]
+
+
 def build(rows, kit, ports, top):
     drawing = Drawing(top)
+    trunked = trunk_nets(rows, ports)
+    for row in rows:
+        row.place_tracks(trunked)
 
     # a row whose supply matches the single tap strip of the row below uses that strip as its rail
     for row, below in zip(rows, rows[1:]):
@@ -429,15 +470,24 @@ def build(rows, kit, ports, top):
         y = row.y + row.height + ROW_GAP
     core_top = y - ROW_GAP
 
-    # channel of M1 trunks left of the rows, for every port and every net met in two bands or more
-    seen = {}
+    # channel of M1 trunks left of the rows; trunks share a column where their spans leave room
+    heights = {}
     for row in rows:
-        for band in row.bands():
-            seen.setdefault(band[1], set()).add((id(row), band[0]))
-    trunk_nets = [net for net, bands in seen.items() if len(bands) > 1 or net in ports]
+        for ys in (row.bottom_y, row.top_y):
+            for net, y0 in ys.items():
+                if net in trunked:
+                    heights.setdefault(net, []).append(row.y + y0)
     left = min(row.left for row in rows) - 1.5
-    trunk_x = {net: snap(left - 0.5 - k * PITCH) for k, net in enumerate(trunk_nets)}
-    channel_left = snap(left - 0.5 - len(trunk_nets) * PITCH - 0.5)
+    ends, trunk_x = [], {}
+    for net in sorted(trunked, key=lambda net: min(heights[net])):
+        low, high = min(heights[net]) - 0.3, max(heights[net]) + 0.3
+        free = [k for k, end in enumerate(ends) if end + TRACK_SPACE <= low]
+        k = free[0] if free else len(ends)
+        if k == len(ends):
+            ends.append(high)
+        ends[k] = high
+        trunk_x[net] = snap(left - 0.5 - k * PITCH)
+    channel_left = snap(left - 0.5 - len(ends) * PITCH - 0.5)
     right = max(row.right for row in rows) + 1.0
     spans = {}
 
@@ -447,8 +497,8 @@ def build(rows, kit, ports, top):
             drawing.place(element.cell, element.x, oy)
             drawing.shapes(element.shapes, element.x, oy)
 
-        tracks = {("bottom", net): row.bottom_y[k] + oy for k, net in enumerate(row.bottom_nets)}
-        tracks |= {("top", net): row.top_y[k] + oy for k, net in enumerate(row.top_nets)}
+        tracks = {("bottom", net): y0 + oy for net, y0 in row.bottom_y.items()}
+        tracks |= {("top", net): y0 + oy for net, y0 in row.top_y.items()}
         reach = {key: [] for key in tracks}
         tap_y = oy + row.tap_y
 
