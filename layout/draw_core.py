@@ -125,6 +125,7 @@ class Element:
         self.well, self.kind = well, kind
         self.shapes = []                     # (layer, x0, y0, x1, y1) in element coordinates
         self.x = self.y = 0.0
+        self.origin, self.rotation = (0.0, 0.0), 0.0
 
 
 def mos(kit, name, nodes, params):
@@ -152,25 +153,24 @@ def mos(kit, name, nodes, params):
 
 
 def resistor(kit, name, nodes, params):
+    """Turned on its side, both heads brought down to the band below."""
     w, l = microns(params["w"]), microns(params["l"])
     cell = kit.cell(params["model"], w=f"{w:g}u", l=f"{l:g}u")
-    return Element(name, cell, w, [(snap(w / 2), nodes[0])], [(snap(w / 2), nodes[1])], -0.3, snap(l + 0.3),
-                   -0.61, snap(l + 0.61), kind="R")
+    length = snap(l + 1.22)
+    element = Element(name, cell, length, [(0.33, nodes[0]), (snap(length - 0.33), nodes[1])], [],
+                      snap(w / 2 + 0.2), 0.0, 0.0, snap(w + 0.4), kind="R")
+    element.origin = (0.61, snap(w + 0.2))
+    element.rotation = -math.pi / 2
+    return element
 
 
 def capacitor(kit, name, nodes, params):
-    """cmim with both plates brought down below it, the top plate first in the netlist."""
+    """cmim laid over a row, the top plate first in the netlist; both plates come down to the row's lower band."""
     w, l = microns(params["w"]), microns(params["l"])
     cell = kit.cell("cmim", w=f"{w:g}u", l=f"{l:g}u")
-    top_x, plate_x = snap(w - 1.6), snap(0.9)
-    element = Element(name, cell, w, [(plate_x, nodes[1]), (top_x, nodes[0])], [], -2.2, 0.0, -2.9, snap(l + 0.6),
-                      kind="C")
-    element.shapes += [(METAL[5], plate_x - 0.6, -2.8, plate_x + 0.6, 0.0),
-                       (METAL[6], top_x - 1.0, -2.9, top_x + 1.0, 0.5),
-                       (METAL[5], top_x - 0.6, -2.8, top_x + 0.6, -1.6),
-                       (VIA[5], top_x - 0.21, -2.41, top_x + 0.21, -1.99)]
-    for x in (plate_x, top_x):
-        element.shapes += stack(x, -2.2, 1, 5)
+    element = Element(name, cell, w, [(0.9, nodes[1]), (snap(w - 1.6), nodes[0])], [], 0.0, 0.0, -0.6,
+                      snap(l + 0.6), kind="C")
+    element.plate, element.tall = nodes[1], l
     return element
 
 
@@ -259,11 +259,6 @@ def arrangement(devices):
     pick = lambda pattern: units(devices, pattern)
     rows = []
 
-    # Miller capacitors with their nulling resistors, sense network, all away from the pairs
-    rows.append(("C", pick(r"xfdda/xccp\d") + pick(r"xfdda/xrzp\d") + pick(r"xcmfb/xcsp") + pick(r"xcmfb/xrsp")
-                 + pick(r"xcmfb/xrdeg")
-                 + (pick(r"xfdda/xccn\d") + pick(r"xfdda/xrzn\d") + pick(r"xcmfb/xcsn") + pick(r"xcmfb/xrsn"))[::-1]))
-
     # stage-2 loads, top sources, PMOS cascodes, catch devices and the CMFB pair
     rows.append(("P", pick(r"xfdda/xinvp|xfdda/xnhp\d|xfdda/xinvhp|xfdda/xmhp\w|xcmfb/xinvap")
                  + mirrored(pick(r"xfdda/xmlp\d") + pick(r"xfdda/xmtop1") + pick(r"xfdda/xmpc1")
@@ -307,11 +302,15 @@ def arrangement(devices):
     for part in fold(devices, interleave(pick(r"xfdda/xmskc\d\w+"), diodes) + pick(r"xcmfb/xmrep\d+")):
         rows.append(("N", dummies(part)))
 
-    # NMOS cascodes, stage 2 and clamps mirrored, control devices at the ends
+    # NMOS cascodes, stage 2, clamps, nulling and sense resistors mirrored, control devices at the ends; the
+    # Miller and sense capacitors laid over the row, mirrored too
     rows.append(("N", pick(r"xfdda/xinvn|xfdda/xnhn\d|xfdda/xinvhn|xcmfb/xinvan")
-                 + mirrored(pick(r"xfdda/xmnc1") + pick(r"xfdda/xm2p") + pick(r"xfdda/xmclp") + pick(r"xfdda/xmhp"),
-                            pick(r"xfdda/xmnc2") + pick(r"xfdda/xm2n") + pick(r"xfdda/xmcln") + pick(r"xfdda/xmhn"))
-                 + pick(r"xcmfb/xinvbn|xcmfb/xmsd|xcmfb/xmtie")))
+                 + pick(r"xfdda/xmnc1") + pick(r"xfdda/xm2p") + pick(r"xfdda/xmclp") + pick(r"xfdda/xmhp")
+                 + pick(r"xfdda/xrzp\d") + pick(r"xcmfb/xrsp") + pick(r"xcmfb/xrdeg")
+                 + (pick(r"xfdda/xmnc2") + pick(r"xfdda/xm2n") + pick(r"xfdda/xmcln") + pick(r"xfdda/xmhn")
+                    + pick(r"xfdda/xrzn\d") + pick(r"xcmfb/xrsn"))[::-1]
+                 + pick(r"xcmfb/xinvbn|xcmfb/xmsd|xcmfb/xmtie")
+                 + pick(r"xfdda/xccp\d") + pick(r"xcmfb/xcsp") + (pick(r"xfdda/xccn\d") + pick(r"xcmfb/xcsn"))[::-1]))
     return rows
 
 
@@ -336,8 +335,8 @@ class Drawing:
     def via1(self, x, y):
         self.shapes(stack(x, y, 1, 2, pads=False))
 
-    def place(self, name, x, y):
-        self.cell.add(gdstk.Reference(name, (snap(x), snap(y))))
+    def place(self, name, x, y, rotation=0.0):
+        self.cell.add(gdstk.Reference(name, (snap(x), snap(y)), rotation=rotation))
 
 
 class Row:
@@ -354,6 +353,16 @@ class Row:
             else:
                 unit = make(kit, devices, name)
             self.elements.append(unit)
+        self.overlays = [element for element in self.elements if element.kind == "C"]
+        self.elements = [element for element in self.elements if element.kind != "C"]
+
+        # capacitors laid over the row, centred
+        x = 0.0
+        for element in self.overlays:
+            element.x = snap(x)
+            x += element.width + GAPS["C"]
+        for element in self.overlays:
+            element.x = snap(element.x - (x - GAPS["C"]) / 2)
 
         # x placement, centred on the centre line; wells group neighbours on one net
         x = 0.0
@@ -361,7 +370,10 @@ class Row:
         for index, element in enumerate(self.elements):
             if index:
                 before = self.elements[index - 1]
-                x += WELL_GAP if kind == "P" and before.well != element.well else GAPS[kind]
+                if kind == "P":
+                    x += WELL_GAP if before.well != element.well else GAPS["P"]
+                else:
+                    x += max(GAPS[before.kind], GAPS[element.kind])
             element.x = snap(x)
             x += element.width
             if kind == "P" and self.groups and self.groups[-1][2] == element.well:
@@ -378,7 +390,7 @@ class Row:
         # signals on M2 tracks, supplies on an M3 rail
         def ordered(nets):
             return list(dict.fromkeys(net for net in nets if net not in SUPPLIES))
-        self.bottom_nets = ordered(net for element in self.elements for _, net in element.bottom)
+        self.bottom_nets = ordered(net for element in self.elements + self.overlays for _, net in element.bottom)
         self.top_nets = ordered(net for element in self.elements for _, net in element.top)
         bulks = ordered(group[2] for group in self.groups)
         self.top_nets = [net for net in self.top_nets if net not in bulks] + bulks
@@ -389,7 +401,7 @@ class Row:
     def pins(self, side):
         """x of every signal pin in a band, the well taps included, by net."""
         xs = {}
-        for element in self.elements:
+        for element in self.elements + self.overlays:
             for px, net in (element.bottom if side == "bottom" else element.top):
                 if net not in SUPPLIES:
                     xs.setdefault(net, []).append(element.x + px)
@@ -422,7 +434,10 @@ class Row:
 
         lowest = snap(floor - 0.45 - (counts["bottom"] - 1) * PITCH) if counts["bottom"] else floor - 0.4
         self.lowest = lowest
-        self.rail_y = snap(lowest - 0.75)
+        # room for the capacitors' Metal3 landing pads above the rail
+        self.rail_y = snap(lowest - (1.05 if self.overlays else 0.75))
+        for element in self.overlays:
+            element.y = snap(max(self.bottom_y[net] for _, net in element.bottom) + 1.6)
         highest = snap(ceiling + 0.45 + (counts["top"] - 1) * PITCH) if counts["top"] else ceiling
         self.tap_y = snap(highest + 0.45)
         self.depth = snap(-(self.rail_y - RAIL / 2) if self.bottom_rail else -(lowest - 0.3))
@@ -494,7 +509,7 @@ def build(rows, kit, ports, top):
     for row in rows:
         oy = row.y
         for element in row.elements:
-            drawing.place(element.cell, element.x, oy)
+            drawing.place(element.cell, element.x + element.origin[0], oy + element.origin[1], element.rotation)
             drawing.shapes(element.shapes, element.x, oy)
 
         tracks = {("bottom", net): y0 + oy for net, y0 in row.bottom_y.items()}
@@ -526,6 +541,22 @@ def build(rows, kit, ports, top):
                     drawing.stub(x, start, end)
                     drawing.via1(x, end)
                     reach[("top", net)].append(x)
+
+        # capacitors, each plate taken down to its track: the bottom plate by a Metal5 strip, the top
+        # plate by TopMetal1 onto a Metal5 island below the bottom plate
+        for element in row.overlays:
+            y0 = oy + element.y
+            drawing.place(element.cell, element.x, y0)
+            for px, net in element.bottom:
+                x, end = element.x + px, tracks[("bottom", net)]
+                if net == element.plate:
+                    drawing.box(METAL[5], x - 0.6, end - 0.3, x + 0.6, y0)
+                else:
+                    drawing.box(METAL[5], x - 0.6, end - 0.6, x + 0.6, end + 0.6)
+                    drawing.box(VIA[5], x - 0.21, end - 0.21, x + 0.21, end + 0.21)
+                    drawing.box(METAL[6], x - 1.0, end - 1.0, x + 1.0, y0 + 0.5)
+                drawing.shapes(stack(x, end, 2, 5))
+                reach[("bottom", net)].append(x)
 
         # taps: n-well strips per well group, one substrate strip across N and R rows
         if row.kind == "P":
@@ -634,7 +665,8 @@ def main():
     devices = flatten(cells, "meeda_core")
     kit = Kit()
     rows = [Row(kit, devices, kind, names) for kind, names in arrangement(devices)]
-    placed = [element.name for row in rows for element in row.elements if not element.name.startswith("dummy")]
+    placed = [element.name for row in rows for element in row.elements + row.overlays
+              if not element.name.startswith("dummy")]
     missing = set(devices) - set(placed)
     if missing or len(placed) != len(set(placed)):
         raise SystemExit(f"devices not placed exactly once: {sorted(missing)}")
