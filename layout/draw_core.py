@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 GRID = 0.005
 
 # GDS layers of the kit
-ACTIV, GATPOLY, CONT, NWELL, PSD = (1, 0), (5, 0), (6, 0), (31, 0), (14, 0)
+ACTIV, GATPOLY, CONT, NWELL, PSD, SUBSTRATE = (1, 0), (5, 0), (6, 0), (31, 0), (14, 0), (40, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
 LABEL = {level: (layer, 25) for level, (layer, _) in METAL.items()}
@@ -411,8 +411,8 @@ class Row:
                     xs.setdefault(net, []).append(x0 + 0.5)
         return xs
 
-    def place_tracks(self, trunk_nets):
-        """Tracks in each band, nets sharing one where their spans leave room; a trunk net runs out left."""
+    def place_tracks(self, trunk_x):
+        """Tracks in each band, nets sharing one where their spans leave room; a trunk net's track reaches its trunk."""
         self.bottom_y, self.top_y = {}, {}
         floor = min(element.floor for element in self.elements)
         ceiling = max(element.ceiling for element in self.elements)
@@ -420,8 +420,7 @@ class Row:
         for side, nets, start, step in (("bottom", self.bottom_nets, floor - 0.45, -PITCH),
                                         ("top", self.top_nets, ceiling + 0.45, PITCH)):
             xs = self.pins(side)
-            spans = [(-math.inf if net in trunk_nets else min(xs[net]) - 0.2, max(xs[net]) + 0.2, net)
-                     for net in nets]
+            spans = [(*extent(xs[net] + ([trunk_x[net]] if net in trunk_x else [])), net) for net in nets]
             ends = []
             for low, high, net in sorted(spans, key=lambda span: span[0]):
                 free = [k for k, end in enumerate(ends) if end + TRACK_SPACE <= low]
@@ -435,7 +434,7 @@ class Row:
         lowest = snap(floor - 0.45 - (counts["bottom"] - 1) * PITCH) if counts["bottom"] else floor - 0.4
         self.lowest = lowest
         # room for the capacitors' Metal3 landing pads above the rail
-        self.rail_y = snap(lowest - (1.05 if self.overlays else 0.75))
+        self.rail_y = snap(lowest - (1.05 if self.overlays else 0.85))
         for element in self.overlays:
             element.y = snap(max(self.bottom_y[net] for _, net in element.bottom) + 1.6)
         highest = snap(ceiling + 0.45 + (counts["top"] - 1) * PITCH) if counts["top"] else ceiling
@@ -466,11 +465,54 @@ def trunk_nets(rows, ports):
     return [net for net, bands in seen.items() if len(bands) > 1 or net in ports]
 
 
+def place_trunks(rows, trunked, left, right, keep_out):
+    """Metal4 trunk columns over the rows, each near the middle of its net's pins; nets whose bands
+    do not overlap share a column."""
+    bands, xs = {}, {}
+    for index, row in enumerate(rows):
+        for offset, side in enumerate(("top", "bottom")):
+            for net, points in row.pins(side).items():
+                if net in trunked:
+                    bands.setdefault(net, []).append(2 * index + offset)
+                    xs.setdefault(net, []).extend(points)
+    columns = [snap(x) for x in frange(left, right, PITCH)
+               if not any(low <= x <= high for low, high in keep_out)]
+    taken = {x: [] for x in columns}
+    trunk_x = {}
+    for net in sorted(trunked, key=lambda net: (min(bands[net]) - max(bands[net]), net)):
+        low, high = min(bands[net]), max(bands[net])
+        wanted = sorted(xs[net])[len(xs[net]) // 2]
+        for x in sorted(columns, key=lambda x: abs(x - wanted)):
+            if all(high < start or low > end for start, end in taken[x]):
+                taken[x].append((low, high))
+                trunk_x[net] = x
+                break
+        else:
+            raise SystemExit(f"no trunk column left for {net}")
+    return trunk_x
+
+
+def trunk_via(x, y):
+    """Metal2 track up to a Metal4 trunk; the Metal3 pad is long and flat, so that pads on neighbouring
+    columns and tracks keep their space."""
+    return [(VIA[2], x - 0.095, y - 0.095, x + 0.095, y + 0.095), (METAL[3], x - 0.31, y - 0.12, x + 0.31, y + 0.12),
+            (VIA[3], x - 0.095, y - 0.095, x + 0.095, y + 0.095)]
+
+
 def build(rows, kit, ports, top):
     drawing = Drawing(top)
+
+    # supply straps on the left, trunks kept off them and off the capacitors' landing stacks
+    left = min(row.left for row in rows) - 1.0
+    right = max(row.right for row in rows) + 1.0
+    straps = {"vdd": (left + 0.5, left + 3.5), "vss": (left + 5.0, left + 8.0)}
+    keep_out = [(left, straps["vss"][1] + 0.6)]
+    keep_out += [(element.x + px - 1.0, element.x + px + 1.0)
+                 for row in rows for element in row.overlays for px, _ in element.bottom]
     trunked = trunk_nets(rows, ports)
+    trunk_x = place_trunks(rows, trunked, left, right - 0.5, keep_out)
     for row in rows:
-        row.place_tracks(trunked)
+        row.place_tracks(trunk_x)
 
     # a row whose supply matches the single tap strip of the row below uses that strip as its rail
     for row, below in zip(rows, rows[1:]):
@@ -484,26 +526,6 @@ def build(rows, kit, ports, top):
         row.y = snap(y + row.depth)
         y = row.y + row.height + ROW_GAP
     core_top = y - ROW_GAP
-
-    # channel of M1 trunks left of the rows; trunks share a column where their spans leave room
-    heights = {}
-    for row in rows:
-        for ys in (row.bottom_y, row.top_y):
-            for net, y0 in ys.items():
-                if net in trunked:
-                    heights.setdefault(net, []).append(row.y + y0)
-    left = min(row.left for row in rows) - 1.5
-    ends, trunk_x = [], {}
-    for net in sorted(trunked, key=lambda net: min(heights[net])):
-        low, high = min(heights[net]) - 0.3, max(heights[net]) + 0.3
-        free = [k for k, end in enumerate(ends) if end + TRACK_SPACE <= low]
-        k = free[0] if free else len(ends)
-        if k == len(ends):
-            ends.append(high)
-        ends[k] = high
-        trunk_x[net] = snap(left - 0.5 - k * PITCH)
-    channel_left = snap(left - 0.5 - len(ends) * PITCH - 0.5)
-    right = max(row.right for row in rows) + 1.0
     spans = {}
 
     for row in rows:
@@ -582,19 +604,19 @@ def build(rows, kit, ports, top):
         # supply rails on M3 out to the straps
         supply = "vdd" if row.kind == "P" else "vss"
         if row.tapped:
-            drawing.box(METAL[3], channel_left, tap_y, right, tap_y + RAIL)
+            drawing.box(METAL[3], left, tap_y, right, tap_y + RAIL)
             spans.setdefault(supply, []).append(tap_y + RAIL / 2)
         if row.bottom_rail and not row.drop:
             y0 = oy + row.rail_y
-            drawing.box(METAL[3], channel_left, y0 - RAIL / 2, right, y0 + RAIL / 2)
+            drawing.box(METAL[3], left, y0 - RAIL / 2, right, y0 + RAIL / 2)
             spans.setdefault(supply, []).append(y0)
 
         # M2 tracks, out to their trunks
         for key, y0 in tracks.items():
-            xs = reach[key] + ([trunk_x[key[1]]] if key[1] in trunk_x else [])
-            drawing.box(METAL[2], min(xs) - 0.2, y0 - TRACK / 2, max(xs) + 0.2, y0 + TRACK / 2)
+            low, high = extent(reach[key] + ([trunk_x[key[1]]] if key[1] in trunk_x else []))
+            drawing.box(METAL[2], low, y0 - TRACK / 2, high, y0 + TRACK / 2)
             if key[1] in trunk_x:
-                drawing.via1(trunk_x[key[1]], y0)
+                drawing.shapes(trunk_via(trunk_x[key[1]], y0))
             row.track_y[key] = y0
 
     # trunks
@@ -605,12 +627,12 @@ def build(rows, kit, ports, top):
                 trunk_span.setdefault(net, []).append(y0)
     for net, ys in trunk_span.items():
         x = trunk_x[net]
-        drawing.box(METAL[1], x - TRACK / 2, min(ys) - 0.3, x + TRACK / 2, max(ys) + 0.3)
+        low, high = extent(ys, 0.3)
+        drawing.box(METAL[4], x - TRACK / 2, low, x + TRACK / 2, high)
 
-    # supply straps on M4 and M5 over the channel
+    # supply straps on M4 and M5 over the left ends of the rows
     bottom = min(row.y - row.depth for row in rows) - 1.0
-    straps = {"vdd": (channel_left + 0.5, channel_left + 3.5), "vss": (channel_left + 5.0, channel_left + 8.0)}
-    ring_left = min(channel_left, straps["vdd"][0]) - 2.0
+    ring_left = left - 2.0
     # Whole-micron ring. With the fractional lengths of one revision, the ptap1 PCells put
     # the side strips' end contacts 0.16 um from the corner strips' (Cnt.b asks 0.18 um).
     ring = (math.floor(ring_left), math.floor(bottom - 2.0), math.ceil(right + 1.5), math.ceil(core_top + 2.0))
@@ -630,8 +652,14 @@ def build(rows, kit, ports, top):
     x0, y0, x1, y1 = ring
     drawing.place(kit.cell("ptap1", w=f"{x1 - x0:.3f}u", l="1u"), x0, y0)
     drawing.place(kit.cell("ptap1", w=f"{x1 - x0:.3f}u", l="1u"), x0, y1 - 1.0)
-    drawing.place(kit.cell("ptap1", w="1u", l=f"{y1 - y0 - 2.0:.3f}u"), x0, y0 + 1.0)
-    drawing.place(kit.cell("ptap1", w="1u", l=f"{y1 - y0 - 2.0:.3f}u"), x1 - 1.0, y0 + 1.0)
+    # The side strips stop short of the corners, and plain diffusion closes the gaps, so that their end
+    # contacts never come within Cnt.b of the corner strips' contacts, whatever the ring's size.
+    for x in (x0, x1 - 1.0):
+        drawing.place(kit.cell("ptap1", w="1u", l=f"{y1 - y0 - 2.6:.3f}u"), x, y0 + 1.3)
+        for a, b in ((y0 + 0.9, y0 + 1.4), (y1 - 1.4, y1 - 0.9)):
+            drawing.box(ACTIV, x, a, x + 1.0, b)
+            drawing.box(PSD, x - 0.03, a, x + 1.03, b)
+            drawing.box(SUBSTRATE, x, a, x + 1.0, b)
     for a, b, c, d in ((x0, y0, x1, y0 + 1.0), (x0, y1 - 1.0, x1, y1), (x0, y0, x0 + 1.0, y1), (x1 - 1.0, y0, x1, y1)):
         drawing.box(METAL[1], a + 0.03, b + 0.03, c - 0.03, d - 0.03)
     sx0, sx1 = straps["vss"]
@@ -639,6 +667,13 @@ def build(rows, kit, ports, top):
         for x in frange(sx0 + 0.4, sx1 - 0.4, 1.0):
             drawing.shapes(stack(x, yy, 1, 4))
     return trunk_x, ring
+
+
+def extent(xs, margin=0.2, least=0.7):
+    """Ends of a wire through every point of xs, long enough for the metal's least area."""
+    low, high = min(xs) - margin, max(xs) + margin
+    grow = max(least - (high - low), 0.0) / 2
+    return snap(low - grow), snap(high + grow)
 
 
 def frange(start, stop, step):
@@ -653,7 +688,7 @@ def label_ports(top, rows, trunk_x, ports):
         ys = [y for row in rows for (side, name), y in row.track_y.items() if name == net]
         if not ys:
             raise SystemExit(f"port {net} has no wire to label")
-        top.add(gdstk.Label(net, (trunk_x[net], snap(sum(ys) / len(ys))), layer=LABEL[1][0], texttype=LABEL[1][1]))
+        top.add(gdstk.Label(net, (trunk_x[net], snap(sum(ys) / len(ys))), layer=LABEL[4][0], texttype=LABEL[4][1]))
 
 
 def main():
