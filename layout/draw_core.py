@@ -632,10 +632,8 @@ def build(rows, kit, ports, top):
 
     # supply straps on M4 and M5 over the left ends of the rows
     bottom = min(row.y - row.depth for row in rows) - 1.0
-    ring_left = left - 2.0
-    # Whole-micron ring. With the fractional lengths of one revision, the ptap1 PCells put
-    # the side strips' end contacts 0.16 um from the corner strips' (Cnt.b asks 0.18 um).
-    ring = (math.floor(ring_left), math.floor(bottom - 2.0), math.ceil(right + 1.5), math.ceil(core_top + 2.0))
+    ring_left = left - 1.0
+    ring = (snap(ring_left), snap(bottom - 1.0), snap(right + 1.0), snap(core_top + 1.5))
     for net, (x0, x1) in straps.items():
         drawing.box(METAL[4], x0, ring[1], x1, ring[3])
         drawing.box(METAL[5], x0, ring[1], x1, ring[3])
