@@ -25,7 +25,6 @@ PITCH = 0.45  # M2 track and M1 trunk pitch
 TRACK = 0.22  # M2 track and M1 trunk width
 RAIL = 1.0   # M3 supply rail width
 ROW_LIMIT = 200.0
-ROW_GAP = 0.4
 TRACK_SPACE = 0.5  # end to end, two nets on one track
 GAPS = {"P": 0.8, "N": 0.8, "R": 1.5, "C": 3.0}
 WELL_GAP = 2.8  # n-wells on different nets, 1.8 um apart
@@ -439,7 +438,7 @@ class Row:
             element.y = snap(max(self.bottom_y[net] for _, net in element.bottom) + 1.6)
         highest = snap(ceiling + 0.45 + (counts["top"] - 1) * PITCH) if counts["top"] else ceiling
         self.tap_y = snap(highest + 0.45)
-        self.depth = snap(-(self.rail_y - RAIL / 2) if self.bottom_rail else -(lowest - 0.3))
+        self.depth = snap(-(self.rail_y - RAIL / 2 - 0.1) if self.bottom_rail else -(lowest - 0.3))
         self.height = snap(self.tap_y + 1.0 + 0.3 if self.tapped else highest + 0.3)
         self.tap_span = (self.left, self.right)
 
@@ -520,12 +519,12 @@ def build(rows, kit, ports, top):
         if row.bottom_rail and below.tapped and single and row.supply() == below.supply():
             row.drop_onto(below)
 
-    # rows stacked upwards from the last
+    # rows stacked upwards from the last, each row's own margins apart
     y = 0.0
     for row in reversed(rows):
         row.y = snap(y + row.depth)
-        y = row.y + row.height + ROW_GAP
-    core_top = y - ROW_GAP
+        y = row.y + row.height
+    core_top = y
     spans = {}
 
     for row in rows:
