@@ -446,7 +446,7 @@ class Row:
         """Land this row's supply pins on the tap strip of the row below, in place of a rail of its own."""
         self.drop = below
         below.tap_span = (min(below.tap_span[0], self.left), max(below.tap_span[1], self.right))
-        self.depth = snap(-(self.lowest - 0.3))
+        self.depth = snap(-(self.lowest - 0.15))
 
     def supply(self):
         return "vdd" if self.kind == "P" else "vss"
