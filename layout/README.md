@@ -16,17 +16,26 @@ taps and supplies are drawn by the script.
 The groups are stacked from top to bottom as below. Every row is centred on
 the core's vertical centre line, and the matched groups are mirrored about
 it. A group of units longer than about 200 um is cut in order into several
-rows, so the row counts follow the netlists.
+rows, so the row counts follow the netlists. Rows sit directly on each
+other's margins, with no further gap.
 
 | Group | Contents |
 |---|---|
-| passives | Miller cmim and rppd nulling resistors, sense bypasses and rhigh sense resistors, degeneration in the middle |
 | PMOS loads | stage-2 loads, top sources, PMOS cascodes, catch devices, CMFB pair, small PMOS control devices |
 | tails | the pair tails, A and B alternating, with the CMFB tail pairs and the replica source in the middle of the shortest rows |
 | pairs | pairs A and B in one 2-D common centroid over two rows, a shorted dummy at each end |
 | sinks | folding sinks, the two summing nodes interdigitated, dummies at the ends of every row |
 | cmc sinks | cmc sinks interleaved with the CMFB diodes, then the cmc replica, dummies at the ends |
-| NMOS cascodes | NMOS cascodes, stage 2 and clamps, small NMOS control devices at the ends |
+| stage 2 | NMOS cascodes, stage 2, clamps, the nulling and sense resistors, the degeneration resistor in the middle, small NMOS control devices at the ends |
+
+The resistors are turned on their side, so that they are no taller than
+the transistors beside them, and both heads come down to the band below.
+The Miller and sense capacitors (cmim, between Metal5 and TopMetal1) are
+laid over the stage-2 row and the lowest cmc-sink rows, mirrored about the
+centre line and far from the pairs. Nothing but Metal5 and TopMetal1 is drawn
+there, so the devices beneath keep their own wiring. Each bottom plate comes
+down by a Metal5 strip, and each top plate by TopMetal1 onto a Metal5 island
+below the plate, then through a via stack onto its track.
 
 Each pair unit sits in its own n-well, tied with metal to its pair's common
 source. The CMFB pair devices have their own wells on their sources too, and
@@ -36,16 +45,26 @@ in wells at vdd. A dummy has every terminal on its supply, so LVS drops it.
 ## Wiring
 
 Each device brings its source and drain strips down in Metal1 to a band of
-horizontal Metal2 tracks below its row, one track per net, and its gate up
-through a contacted poly bar to a second band above the row. A net that
-appears in more than one band, and every port, gets a vertical Metal1 trunk
-in the channel on the left. Supplies never use those tracks. They drop
-through via stacks onto Metal3 rails below each row and over each row's tap
-strip, and the rails meet Metal4 and Metal5 straps over the channel. Where
-the row below has a single tap strip on the same supply, a row's supply pins
-land on that strip instead of a rail of their own. A substrate-tie ring
-surrounds the core, and every NMOS row has a substrate strip of its own.
-Ports are labelled on their trunks, and vdd and vss on their Metal4 straps.
+horizontal Metal2 tracks below its row, and its gate up through a contacted
+poly bar to a second band above the row. Two nets share a track where their
+spans leave 0.5 um between them. A net that appears in more than one band,
+and every port, gets a vertical Metal4 trunk over the rows, in the free
+column nearest the middle of its pins, and its tracks run only as far as that
+trunk. Nets whose bands do not overlap share a column. A track meets its
+trunk through Via2 and Via3 with a flat Metal3 pad, which keeps its space to
+the pads on the neighbouring columns and tracks. Trunks are kept off the
+supply straps and off the capacitors' via stacks.
+
+Supplies never use the tracks. They drop through via stacks onto Metal3
+rails below each row and over each row's tap strip, and the rails meet
+Metal4 and Metal5 straps over the left ends of the rows. Where the row below
+has a single tap strip on the same supply, a row's supply pins land on that
+strip instead of a rail of their own. A substrate-tie ring surrounds the core
+1 um outside the rows, and every NMOS row has a substrate strip of its own.
+The ring's side strips stop short of the corners, and plain diffusion closes
+the gaps, because the PCell's end contacts would otherwise come closer than
+Cnt.b allows to the corner strips' contacts at some ring sizes. Ports are
+labelled on their Metal4 trunks, and vdd and vss on their Metal4 straps.
 
 ## Checks
 
