@@ -456,7 +456,10 @@ Two tries failed and were dropped. With 0.3 um between rows and the ring
 still rounded to whole microns, the ring's side strips again put end contacts
 too close to the corner strips' (Cnt.b), which the shortened side strips
 later cured for any size. With 0.6 um instead of 0.8 um between units, DRC
-gave 37 pSD.b errors.
+gave 37 pSD.b errors. Moving the outn hold switch and the CMFB enable inverters
+to the right-hand ends of their rows saved 97 um2 but lowered the
+common-mode phase margin at ff_hot from 51.0 to 50.6 deg (stb), so it was
+not kept.
 
 The rest is set by the units and by what each row needs around them. The
 widest row holds four of the 52 um tails, and the NMOS groups need six rows of
