@@ -178,6 +178,15 @@ def dummy(kit, like, index):
     supply = "vdd" if like.kind == "P" else "vss"
     element = mos(kit, f"dummy{index}", [supply] * 4, like.params)
     element.params = like.params
+
+    # Source and drain strips tied up into the gate bar and on to the tap strip, so that a row of
+    # pairs needs no supply rail below it for its two dummies.
+    height = snap(element.high - 0.4)
+    strips = [x for x, _ in element.bottom]
+    for x in strips:
+        element.shapes.append((METAL[1], x - 0.08, height - 0.3, x + 0.08, height + 0.48))
+    element.shapes.append((METAL[1], strips[0] - 0.08, height + 0.28, strips[-1] + 0.08, height + 0.48))
+    element.bottom = []
     return element
 
 
@@ -518,6 +527,12 @@ def build(rows, kit, ports, top):
         single = below.kind != "P" or [group[2] for group in below.groups] == ["vdd"]
         if row.bottom_rail and below.tapped and single and row.supply() == below.supply():
             row.drop_onto(below)
+
+    # n-wells on other nets in the row below keep their distance
+    for row, below in zip(rows, rows[1:]):
+        wells = {group[2] for group in row.groups} | {group[2] for group in below.groups}
+        if row.kind == below.kind == "P" and wells != {"vdd"}:
+            row.depth = max(row.depth, snap(WELL_GAP - 0.7))
 
     # rows stacked upwards from the last, each row's own margins apart
     y = 0.0
