@@ -433,7 +433,7 @@ Core area still above its target after the layout rework
 ---------------------------------------------------------
 
 We reworked the drawing of meeda_core in the steps below without changing a
-device, and the core still measures 46,270 um2 against the target of
+device, and the core still measures 45,777 um2 against the target of
 40,000 um2. Each area is the LVS figure of
 ``signoff run signoff/meeda_core.toml --only lvs`` on that step's layout. Every
 step kept the LVS match, the kit's DRC, LU.b (8.6 um at the end) and the
@@ -450,6 +450,7 @@ Metal4 trunks over the rows instead of the channel        48,852
 substrate ring 1 um from the rows, no rounding            47,737
 rows stacked on their own margins, no 0.6 um gap          46,623
 0.15 um under the lowest track of a row landing below     46,270
+dummies tied up to their tap strip, no rail under pairs   45,777
 ========================================================  ==========
 
 Two tries failed and were dropped. With 0.3 um between rows and the ring
@@ -464,10 +465,10 @@ not kept.
 The rest is set by the units and by what each row needs around them. The
 widest row holds four of the 52 um tails, and the NMOS groups need six rows of
 up to eleven 18 um units with their dummies, so 15 rows of 174 to 210 um
-remain. Within the 210 x 212 um block of rows, the devices with their dummies
+remain. Within the 210 x 210 um block of rows, the devices with their dummies
 cover 23,900 um2 (the capacitors lie over them), of which the tails are
 8,900 um2. The short rows leave 4,300 um2 free at their ends, and no whole unit
 fits there without opening another row. The bands, tap strips and the spaces
-between units take the other 16,400 um2, about 4.2 um of height in a row with
+between units take the other 15,900 um2, about 4.2 um of height in a row with
 one gate net. Reaching 40,000 um2 would need all of the free space and another
-1,900 um2 of band and tap area removed at once, or smaller tail units.
+1,500 um2 of band and tap area removed at once, or smaller tail units.

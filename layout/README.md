@@ -41,6 +41,9 @@ Each pair unit sits in its own n-well, tied with metal to its pair's common
 source. The CMFB pair devices have their own wells on their sources too, and
 the catch devices sit in wells on pair B's source. All other PMOS devices sit
 in wells at vdd. A dummy has every terminal on its supply, so LVS drops it.
+Its source and drain strips are tied up into its gate bar and on to the tap
+strip above, so a row whose only supply pins are on dummies (the pairs) needs
+no rail below it.
 
 ## Wiring
 
