@@ -21,8 +21,8 @@ LABEL = {level: (layer, 25) for level, (layer, _) in METAL.items()}
 
 SUPPLIES = ("vdd", "vss")
 DUMMY = "dummy of "
-PITCH = 0.45  # M2 track and M1 trunk pitch
-TRACK = 0.22  # M2 track and M1 trunk width
+PITCH = 0.45  # M2 track and M4 trunk pitch
+TRACK = 0.22  # M2 track and M4 trunk width
 RAIL = 1.0   # M3 supply rail width
 ROW_LIMIT = 200.0
 TRACK_SPACE = 0.5  # end to end, two nets on one track
