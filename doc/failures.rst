@@ -458,3 +458,46 @@ driven through 120 kOhm of rhigh. With NMOS halves of w=4u the peak vcm
 current was then 35.8 uA at ff_hot and 40.9 uA at tt, and with w=1u it is
 29.9 uA at ss_cold and 38.6 uA at tt, with a release step of 0.07 to 0.42 %.
 
+Core area still above its target after the layout rework
+---------------------------------------------------------
+
+The drawing of meeda_core was reworked in the steps below without changing a
+device, and the core still measures 45,777 um2 against the target of
+40,000 um2. Each area is the LVS figure of
+``signoff run signoff/meeda_core.toml --only lvs`` on that step's layout. Every
+step kept the LVS match, the kit's DRC, LU.b (8.6 um at the end) and the
+wide-space margin (0.16 um), and the ac row at ss_hot and the stb rows at
+ff_hot on the extracted core (3.58 MHz, 75.5 and 51.0 deg at the end).
+
+========================================================  ==========
+Step                                                      Area (um2)
+========================================================  ==========
+starting point                                            67,700
+nets share an M2 track, trunks share a channel column     65,011
+capacitors over the stage-2 row, resistors on their side  56,363
+Metal4 trunks over the rows instead of the channel        48,852
+substrate ring 1 um from the rows, no rounding            47,737
+rows stacked on their own margins, no 0.6 um gap          46,623
+0.15 um under the lowest track of a row landing below     46,270
+dummies tied up to their tap strip, no rail under pairs   45,777
+========================================================  ==========
+
+Two tries failed and were dropped. With 0.3 um between rows and the ring
+still rounded to whole microns, the ring's side strips again put end contacts
+too close to the corner strips' (Cnt.b), which the shortened side strips
+later cured for any size. With 0.6 um instead of 0.8 um between units, DRC
+gave 37 pSD.b errors. Moving the outn hold switch and the CMFB enable inverters
+to the right-hand ends of their rows saved 97 um2 but lowered the
+common-mode phase margin at ff_hot from 51.0 to 50.6 deg (stb), so it was
+not kept.
+
+The rest is set by the units and by what each row needs around them. The
+widest row holds four of the 52 um tails, and the NMOS groups need six rows of
+up to eleven 18 um units with their dummies, so 15 rows of 174 to 210 um
+remain. Within the 210 x 210 um block of rows, the devices with their dummies
+cover 23,900 um2 (the capacitors lie over them), of which the tails are
+8,900 um2. The short rows leave 4,300 um2 free at their ends, and no whole unit
+fits there without opening another row. The bands, tap strips and the spaces
+between units take the other 15,900 um2, about 4.2 um of height in a row with
+one gate net. Reaching 40,000 um2 would need all of the free space and another
+1,500 um2 of band and tap area removed at once, or smaller tail units.

@@ -2,7 +2,6 @@
 """Draw meeda_core as a common-centroid unit array and write build/gds/meeda_core.gds."""
 import argparse
 import math
-import math
 import os
 import re
 import sys
@@ -15,18 +14,18 @@ ROOT = Path(__file__).resolve().parent.parent
 GRID = 0.005
 
 # GDS layers of the kit
-ACTIV, GATPOLY, CONT, NWELL, PSD = (1, 0), (5, 0), (6, 0), (31, 0), (14, 0)
+ACTIV, GATPOLY, CONT, NWELL, PSD, SUBSTRATE = (1, 0), (5, 0), (6, 0), (31, 0), (14, 0), (40, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
 LABEL = {level: (layer, 25) for level, (layer, _) in METAL.items()}
 
 SUPPLIES = ("vdd", "vss")
 DUMMY = "dummy of "
-PITCH = 0.45  # M2 track and M1 trunk pitch
-TRACK = 0.22  # M2 track and M1 trunk width
+PITCH = 0.45  # M2 track and M4 trunk pitch
+TRACK = 0.22  # M2 track and M4 trunk width
 RAIL = 1.0   # M3 supply rail width
 ROW_LIMIT = 200.0
-ROW_GAP = 0.6
+TRACK_SPACE = 0.5  # end to end, two nets on one track
 GAPS = {"P": 0.8, "N": 0.8, "R": 1.5, "C": 3.0}
 WELL_GAP = 2.8  # n-wells on different nets, 1.8 um apart
 
@@ -125,6 +124,7 @@ class Element:
         self.well, self.kind = well, kind
         self.shapes = []                     # (layer, x0, y0, x1, y1) in element coordinates
         self.x = self.y = 0.0
+        self.origin, self.rotation = (0.0, 0.0), 0.0
 
 
 def mos(kit, name, nodes, params):
@@ -152,25 +152,24 @@ def mos(kit, name, nodes, params):
 
 
 def resistor(kit, name, nodes, params):
+    """Turned on its side, both heads brought down to the band below."""
     w, l = microns(params["w"]), microns(params["l"])
     cell = kit.cell(params["model"], w=f"{w:g}u", l=f"{l:g}u")
-    return Element(name, cell, w, [(snap(w / 2), nodes[0])], [(snap(w / 2), nodes[1])], -0.3, snap(l + 0.3),
-                   -0.61, snap(l + 0.61), kind="R")
+    length = snap(l + 1.22)
+    element = Element(name, cell, length, [(0.33, nodes[0]), (snap(length - 0.33), nodes[1])], [],
+                      snap(w / 2 + 0.2), 0.0, 0.0, snap(w + 0.4), kind="R")
+    element.origin = (0.61, snap(w + 0.2))
+    element.rotation = -math.pi / 2
+    return element
 
 
 def capacitor(kit, name, nodes, params):
-    """cmim with both plates brought down below it, the top plate first in the netlist."""
+    """cmim laid over a row, the top plate first in the netlist; both plates come down to the row's lower band."""
     w, l = microns(params["w"]), microns(params["l"])
     cell = kit.cell("cmim", w=f"{w:g}u", l=f"{l:g}u")
-    top_x, plate_x = snap(w - 1.6), snap(0.9)
-    element = Element(name, cell, w, [(plate_x, nodes[1]), (top_x, nodes[0])], [], -2.2, 0.0, -2.9, snap(l + 0.6),
-                      kind="C")
-    element.shapes += [(METAL[5], plate_x - 0.6, -2.8, plate_x + 0.6, 0.0),
-                       (METAL[6], top_x - 1.0, -2.9, top_x + 1.0, 0.5),
-                       (METAL[5], top_x - 0.6, -2.8, top_x + 0.6, -1.6),
-                       (VIA[5], top_x - 0.21, -2.41, top_x + 0.21, -1.99)]
-    for x in (plate_x, top_x):
-        element.shapes += stack(x, -2.2, 1, 5)
+    element = Element(name, cell, w, [(0.9, nodes[1]), (snap(w - 1.6), nodes[0])], [], 0.0, 0.0, -0.6,
+                      snap(l + 0.6), kind="C")
+    element.plate, element.tall = nodes[1], l
     return element
 
 
@@ -179,6 +178,15 @@ def dummy(kit, like, index):
     supply = "vdd" if like.kind == "P" else "vss"
     element = mos(kit, f"dummy{index}", [supply] * 4, like.params)
     element.params = like.params
+
+    # Source and drain strips tied up into the gate bar and on to the tap strip, so that a row of
+    # pairs needs no supply rail below it for its two dummies.
+    height = snap(element.high - 0.4)
+    strips = [x for x, _ in element.bottom]
+    for x in strips:
+        element.shapes.append((METAL[1], x - 0.08, height - 0.3, x + 0.08, height + 0.48))
+    element.shapes.append((METAL[1], strips[0] - 0.08, height + 0.28, strips[-1] + 0.08, height + 0.48))
+    element.bottom = []
     return element
 
 
@@ -259,11 +267,6 @@ def arrangement(devices):
     pick = lambda pattern: units(devices, pattern)
     rows = []
 
-    # Miller capacitors with their nulling resistors, sense network, all away from the pairs
-    rows.append(("C", pick(r"xfdda/xccp\d") + pick(r"xfdda/xrzp\d") + pick(r"xcmfb/xcsp") + pick(r"xcmfb/xrsp")
-                 + pick(r"xcmfb/xrdeg")
-                 + (pick(r"xfdda/xccn\d") + pick(r"xfdda/xrzn\d") + pick(r"xcmfb/xcsn") + pick(r"xcmfb/xrsn"))[::-1]))
-
     # stage-2 loads, top sources, PMOS cascodes, catch devices and the CMFB pair
     rows.append(("P", pick(r"xfdda/xinvp|xfdda/xnhp\d|xfdda/xinvhp|xfdda/xmhp\w|xcmfb/xinvap")
                  + mirrored(pick(r"xfdda/xmlp\d") + pick(r"xfdda/xmtop1") + pick(r"xfdda/xmpc1")
@@ -307,11 +310,15 @@ def arrangement(devices):
     for part in fold(devices, interleave(pick(r"xfdda/xmskc\d\w+"), diodes) + pick(r"xcmfb/xmrep\d+")):
         rows.append(("N", dummies(part)))
 
-    # NMOS cascodes, stage 2 and clamps mirrored, control devices at the ends
+    # NMOS cascodes, stage 2, clamps, nulling and sense resistors mirrored, control devices at the ends; the
+    # Miller and sense capacitors laid over the row, mirrored too
     rows.append(("N", pick(r"xfdda/xinvn|xfdda/xnhn\d|xfdda/xinvhn|xcmfb/xinvan")
-                 + mirrored(pick(r"xfdda/xmnc1") + pick(r"xfdda/xm2p") + pick(r"xfdda/xmclp") + pick(r"xfdda/xmhp"),
-                            pick(r"xfdda/xmnc2") + pick(r"xfdda/xm2n") + pick(r"xfdda/xmcln") + pick(r"xfdda/xmhn"))
-                 + pick(r"xcmfb/xinvbn|xcmfb/xmsd|xcmfb/xmtie")))
+                 + pick(r"xfdda/xmnc1") + pick(r"xfdda/xm2p") + pick(r"xfdda/xmclp") + pick(r"xfdda/xmhp")
+                 + pick(r"xfdda/xrzp\d") + pick(r"xcmfb/xrsp") + pick(r"xcmfb/xrdeg")
+                 + (pick(r"xfdda/xmnc2") + pick(r"xfdda/xm2n") + pick(r"xfdda/xmcln") + pick(r"xfdda/xmhn")
+                    + pick(r"xfdda/xrzn\d") + pick(r"xcmfb/xrsn"))[::-1]
+                 + pick(r"xcmfb/xinvbn|xcmfb/xmsd|xcmfb/xmtie")
+                 + pick(r"xfdda/xccp\d") + pick(r"xcmfb/xcsp") + (pick(r"xfdda/xccn\d") + pick(r"xcmfb/xcsn"))[::-1]))
     return rows
 
 
@@ -336,8 +343,8 @@ class Drawing:
     def via1(self, x, y):
         self.shapes(stack(x, y, 1, 2, pads=False))
 
-    def place(self, name, x, y):
-        self.cell.add(gdstk.Reference(name, (snap(x), snap(y))))
+    def place(self, name, x, y, rotation=0.0):
+        self.cell.add(gdstk.Reference(name, (snap(x), snap(y)), rotation=rotation))
 
 
 class Row:
@@ -354,6 +361,16 @@ class Row:
             else:
                 unit = make(kit, devices, name)
             self.elements.append(unit)
+        self.overlays = [element for element in self.elements if element.kind == "C"]
+        self.elements = [element for element in self.elements if element.kind != "C"]
+
+        # capacitors laid over the row, centred
+        x = 0.0
+        for element in self.overlays:
+            element.x = snap(x)
+            x += element.width + GAPS["C"]
+        for element in self.overlays:
+            element.x = snap(element.x - (x - GAPS["C"]) / 2)
 
         # x placement, centred on the centre line; wells group neighbours on one net
         x = 0.0
@@ -361,7 +378,10 @@ class Row:
         for index, element in enumerate(self.elements):
             if index:
                 before = self.elements[index - 1]
-                x += WELL_GAP if kind == "P" and before.well != element.well else GAPS[kind]
+                if kind == "P":
+                    x += WELL_GAP if before.well != element.well else GAPS["P"]
+                else:
+                    x += max(GAPS[before.kind], GAPS[element.kind])
             element.x = snap(x)
             x += element.width
             if kind == "P" and self.groups and self.groups[-1][2] == element.well:
@@ -375,36 +395,67 @@ class Row:
             group[0], group[1] = snap(group[0] + shift), snap(group[1] + shift)
         self.left, self.right = self.elements[0].x, self.elements[-1].x + self.elements[-1].width
 
-        # tracks: signals on M2, supplies on an M3 rail
+        # signals on M2 tracks, supplies on an M3 rail
         def ordered(nets):
             return list(dict.fromkeys(net for net in nets if net not in SUPPLIES))
-        self.bottom_nets = ordered(net for element in self.elements for _, net in element.bottom)
+        self.bottom_nets = ordered(net for element in self.elements + self.overlays for _, net in element.bottom)
         self.top_nets = ordered(net for element in self.elements for _, net in element.top)
         bulks = ordered(group[2] for group in self.groups)
         self.top_nets = [net for net in self.top_nets if net not in bulks] + bulks
         self.bottom_rail = any(net in SUPPLIES for element in self.elements for _, net in element.bottom)
         self.tapped = kind != "C"
+        self.drop = None
 
+    def pins(self, side):
+        """x of every signal pin in a band, the well taps included, by net."""
+        xs = {}
+        for element in self.elements + self.overlays:
+            for px, net in (element.bottom if side == "bottom" else element.top):
+                if net not in SUPPLIES:
+                    xs.setdefault(net, []).append(element.x + px)
+        if side == "top":
+            for x0, _, net in self.groups:
+                if net not in SUPPLIES:
+                    xs.setdefault(net, []).append(x0 + 0.5)
+        return xs
+
+    def place_tracks(self, trunk_x):
+        """Tracks in each band, nets sharing one where their spans leave room; a trunk net's track reaches its trunk."""
+        self.bottom_y, self.top_y = {}, {}
         floor = min(element.floor for element in self.elements)
         ceiling = max(element.ceiling for element in self.elements)
-        self.bottom_y = [snap(floor - 0.45 - k * PITCH) for k in range(len(self.bottom_nets))]
-        self.bottom_y_floor = floor - 0.4
-        lowest = self.bottom_y[-1] if self.bottom_y else self.bottom_y_floor
-        self.rail_y = snap(lowest - 0.75)
-        self.top_y = [snap(ceiling + 0.45 + k * PITCH) for k in range(len(self.top_nets))]
-        highest = self.top_y[-1] if self.top_y else ceiling
+        counts = {}
+        for side, nets, start, step in (("bottom", self.bottom_nets, floor - 0.45, -PITCH),
+                                        ("top", self.top_nets, ceiling + 0.45, PITCH)):
+            xs = self.pins(side)
+            spans = [(*extent(xs[net] + ([trunk_x[net]] if net in trunk_x else [])), net) for net in nets]
+            ends = []
+            for low, high, net in sorted(spans, key=lambda span: span[0]):
+                free = [k for k, end in enumerate(ends) if end + TRACK_SPACE <= low]
+                k = free[0] if free else len(ends)
+                if k == len(ends):
+                    ends.append(high)
+                ends[k] = high
+                (self.bottom_y if side == "bottom" else self.top_y)[net] = snap(start + k * step)
+            counts[side] = len(ends)
+
+        lowest = snap(floor - 0.45 - (counts["bottom"] - 1) * PITCH) if counts["bottom"] else floor - 0.4
+        self.lowest = lowest
+        # room for the capacitors' Metal3 landing pads above the rail
+        self.rail_y = snap(lowest - (1.05 if self.overlays else 0.85))
+        for element in self.overlays:
+            element.y = snap(max(self.bottom_y[net] for _, net in element.bottom) + 1.6)
+        highest = snap(ceiling + 0.45 + (counts["top"] - 1) * PITCH) if counts["top"] else ceiling
         self.tap_y = snap(highest + 0.45)
-        self.depth = snap(-(self.rail_y - RAIL / 2) if self.bottom_rail else -(lowest - 0.3))
+        self.depth = snap(-(self.rail_y - RAIL / 2 - 0.1) if self.bottom_rail else -(lowest - 0.3))
         self.height = snap(self.tap_y + 1.0 + 0.3 if self.tapped else highest + 0.3)
         self.tap_span = (self.left, self.right)
-        self.drop = None
 
     def drop_onto(self, below):
         """Land this row's supply pins on the tap strip of the row below, in place of a rail of its own."""
         self.drop = below
         below.tap_span = (min(below.tap_span[0], self.left), max(below.tap_span[1], self.right))
-        lowest = self.bottom_y[-1] if self.bottom_y else self.bottom_y_floor
-        self.depth = snap(-(lowest - 0.3))
+        self.depth = snap(-(self.lowest - 0.15))
 
     def supply(self):
         return "vdd" if self.kind == "P" else "vss"
@@ -413,8 +464,63 @@ class Row:
         return [("bottom", net) for net in self.bottom_nets] + [("top", net) for net in self.top_nets]
 
 
+def trunk_nets(rows, ports):
+    """Every port, and every net met in two bands or more."""
+    seen = {}
+    for row in rows:
+        for band in row.bands():
+            seen.setdefault(band[1], set()).add((id(row), band[0]))
+    return [net for net, bands in seen.items() if len(bands) > 1 or net in ports]
+
+
+def place_trunks(rows, trunked, left, right, keep_out):
+    """Metal4 trunk columns over the rows, each near the middle of its net's pins; nets whose bands
+    do not overlap share a column."""
+    bands, xs = {}, {}
+    for index, row in enumerate(rows):
+        for offset, side in enumerate(("top", "bottom")):
+            for net, points in row.pins(side).items():
+                if net in trunked:
+                    bands.setdefault(net, []).append(2 * index + offset)
+                    xs.setdefault(net, []).extend(points)
+    columns = [snap(x) for x in frange(left, right, PITCH)
+               if not any(low <= x <= high for low, high in keep_out)]
+    taken = {x: [] for x in columns}
+    trunk_x = {}
+    for net in sorted(trunked, key=lambda net: (min(bands[net]) - max(bands[net]), net)):
+        low, high = min(bands[net]), max(bands[net])
+        wanted = sorted(xs[net])[len(xs[net]) // 2]
+        for x in sorted(columns, key=lambda x: abs(x - wanted)):
+            if all(high < start or low > end for start, end in taken[x]):
+                taken[x].append((low, high))
+                trunk_x[net] = x
+                break
+        else:
+            raise SystemExit(f"no trunk column left for {net}")
+    return trunk_x
+
+
+def trunk_via(x, y):
+    """Metal2 track up to a Metal4 trunk; the Metal3 pad is long and flat, so that pads on neighbouring
+    columns and tracks keep their space."""
+    return [(VIA[2], x - 0.095, y - 0.095, x + 0.095, y + 0.095), (METAL[3], x - 0.31, y - 0.12, x + 0.31, y + 0.12),
+            (VIA[3], x - 0.095, y - 0.095, x + 0.095, y + 0.095)]
+
+
 def build(rows, kit, ports, top):
     drawing = Drawing(top)
+
+    # supply straps on the left, trunks kept off them and off the capacitors' landing stacks
+    left = min(row.left for row in rows) - 1.0
+    right = max(row.right for row in rows) + 1.0
+    straps = {"vdd": (left + 0.5, left + 3.5), "vss": (left + 5.0, left + 8.0)}
+    keep_out = [(left, straps["vss"][1] + 0.6)]
+    keep_out += [(element.x + px - 1.0, element.x + px + 1.0)
+                 for row in rows for element in row.overlays for px, _ in element.bottom]
+    trunked = trunk_nets(rows, ports)
+    trunk_x = place_trunks(rows, trunked, left, right - 0.5, keep_out)
+    for row in rows:
+        row.place_tracks(trunk_x)
 
     # a row whose supply matches the single tap strip of the row below uses that strip as its rail
     for row, below in zip(rows, rows[1:]):
@@ -422,33 +528,28 @@ def build(rows, kit, ports, top):
         if row.bottom_rail and below.tapped and single and row.supply() == below.supply():
             row.drop_onto(below)
 
-    # rows stacked upwards from the last
+    # n-wells on other nets in the row below keep their distance
+    for row, below in zip(rows, rows[1:]):
+        wells = {group[2] for group in row.groups} | {group[2] for group in below.groups}
+        if row.kind == below.kind == "P" and wells != {"vdd"}:
+            row.depth = max(row.depth, snap(WELL_GAP - 0.7))
+
+    # rows stacked upwards from the last, each row's own margins apart
     y = 0.0
     for row in reversed(rows):
         row.y = snap(y + row.depth)
-        y = row.y + row.height + ROW_GAP
-    core_top = y - ROW_GAP
-
-    # channel of M1 trunks left of the rows, for every port and every net met in two bands or more
-    seen = {}
-    for row in rows:
-        for band in row.bands():
-            seen.setdefault(band[1], set()).add((id(row), band[0]))
-    trunk_nets = [net for net, bands in seen.items() if len(bands) > 1 or net in ports]
-    left = min(row.left for row in rows) - 1.5
-    trunk_x = {net: snap(left - 0.5 - k * PITCH) for k, net in enumerate(trunk_nets)}
-    channel_left = snap(left - 0.5 - len(trunk_nets) * PITCH - 0.5)
-    right = max(row.right for row in rows) + 1.0
+        y = row.y + row.height
+    core_top = y
     spans = {}
 
     for row in rows:
         oy = row.y
         for element in row.elements:
-            drawing.place(element.cell, element.x, oy)
+            drawing.place(element.cell, element.x + element.origin[0], oy + element.origin[1], element.rotation)
             drawing.shapes(element.shapes, element.x, oy)
 
-        tracks = {("bottom", net): row.bottom_y[k] + oy for k, net in enumerate(row.bottom_nets)}
-        tracks |= {("top", net): row.top_y[k] + oy for k, net in enumerate(row.top_nets)}
+        tracks = {("bottom", net): y0 + oy for net, y0 in row.bottom_y.items()}
+        tracks |= {("top", net): y0 + oy for net, y0 in row.top_y.items()}
         reach = {key: [] for key in tracks}
         tap_y = oy + row.tap_y
 
@@ -477,6 +578,22 @@ def build(rows, kit, ports, top):
                     drawing.via1(x, end)
                     reach[("top", net)].append(x)
 
+        # capacitors, each plate taken down to its track: the bottom plate by a Metal5 strip, the top
+        # plate by TopMetal1 onto a Metal5 island below the bottom plate
+        for element in row.overlays:
+            y0 = oy + element.y
+            drawing.place(element.cell, element.x, y0)
+            for px, net in element.bottom:
+                x, end = element.x + px, tracks[("bottom", net)]
+                if net == element.plate:
+                    drawing.box(METAL[5], x - 0.6, end - 0.3, x + 0.6, y0)
+                else:
+                    drawing.box(METAL[5], x - 0.6, end - 0.6, x + 0.6, end + 0.6)
+                    drawing.box(VIA[5], x - 0.21, end - 0.21, x + 0.21, end + 0.21)
+                    drawing.box(METAL[6], x - 1.0, end - 1.0, x + 1.0, y0 + 0.5)
+                drawing.shapes(stack(x, end, 2, 5))
+                reach[("bottom", net)].append(x)
+
         # taps: n-well strips per well group, one substrate strip across N and R rows
         if row.kind == "P":
             for x0, x1, net in row.groups:
@@ -501,19 +618,19 @@ def build(rows, kit, ports, top):
         # supply rails on M3 out to the straps
         supply = "vdd" if row.kind == "P" else "vss"
         if row.tapped:
-            drawing.box(METAL[3], channel_left, tap_y, right, tap_y + RAIL)
+            drawing.box(METAL[3], left, tap_y, right, tap_y + RAIL)
             spans.setdefault(supply, []).append(tap_y + RAIL / 2)
         if row.bottom_rail and not row.drop:
             y0 = oy + row.rail_y
-            drawing.box(METAL[3], channel_left, y0 - RAIL / 2, right, y0 + RAIL / 2)
+            drawing.box(METAL[3], left, y0 - RAIL / 2, right, y0 + RAIL / 2)
             spans.setdefault(supply, []).append(y0)
 
         # M2 tracks, out to their trunks
         for key, y0 in tracks.items():
-            xs = reach[key] + ([trunk_x[key[1]]] if key[1] in trunk_x else [])
-            drawing.box(METAL[2], min(xs) - 0.2, y0 - TRACK / 2, max(xs) + 0.2, y0 + TRACK / 2)
+            low, high = extent(reach[key] + ([trunk_x[key[1]]] if key[1] in trunk_x else []))
+            drawing.box(METAL[2], low, y0 - TRACK / 2, high, y0 + TRACK / 2)
             if key[1] in trunk_x:
-                drawing.via1(trunk_x[key[1]], y0)
+                drawing.shapes(trunk_via(trunk_x[key[1]], y0))
             row.track_y[key] = y0
 
     # trunks
@@ -524,15 +641,13 @@ def build(rows, kit, ports, top):
                 trunk_span.setdefault(net, []).append(y0)
     for net, ys in trunk_span.items():
         x = trunk_x[net]
-        drawing.box(METAL[1], x - TRACK / 2, min(ys) - 0.3, x + TRACK / 2, max(ys) + 0.3)
+        low, high = extent(ys, 0.3)
+        drawing.box(METAL[4], x - TRACK / 2, low, x + TRACK / 2, high)
 
-    # supply straps on M4 and M5 over the channel
+    # supply straps on M4 and M5 over the left ends of the rows
     bottom = min(row.y - row.depth for row in rows) - 1.0
-    straps = {"vdd": (channel_left + 0.5, channel_left + 3.5), "vss": (channel_left + 5.0, channel_left + 8.0)}
-    ring_left = min(channel_left, straps["vdd"][0]) - 2.0
-    # Whole-micron ring. With the fractional lengths of one revision, the ptap1 PCells put
-    # the side strips' end contacts 0.16 um from the corner strips' (Cnt.b asks 0.18 um).
-    ring = (math.floor(ring_left), math.floor(bottom - 2.0), math.ceil(right + 1.5), math.ceil(core_top + 2.0))
+    ring_left = left - 1.0
+    ring = (snap(ring_left), snap(bottom - 1.0), snap(right + 1.0), snap(core_top + 1.5))
     for net, (x0, x1) in straps.items():
         drawing.box(METAL[4], x0, ring[1], x1, ring[3])
         drawing.box(METAL[5], x0, ring[1], x1, ring[3])
@@ -549,8 +664,14 @@ def build(rows, kit, ports, top):
     x0, y0, x1, y1 = ring
     drawing.place(kit.cell("ptap1", w=f"{x1 - x0:.3f}u", l="1u"), x0, y0)
     drawing.place(kit.cell("ptap1", w=f"{x1 - x0:.3f}u", l="1u"), x0, y1 - 1.0)
-    drawing.place(kit.cell("ptap1", w="1u", l=f"{y1 - y0 - 2.0:.3f}u"), x0, y0 + 1.0)
-    drawing.place(kit.cell("ptap1", w="1u", l=f"{y1 - y0 - 2.0:.3f}u"), x1 - 1.0, y0 + 1.0)
+    # The side strips stop short of the corners, and plain diffusion closes the gaps, so that their end
+    # contacts never come within Cnt.b of the corner strips' contacts, whatever the ring's size.
+    for x in (x0, x1 - 1.0):
+        drawing.place(kit.cell("ptap1", w="1u", l=f"{y1 - y0 - 2.6:.3f}u"), x, y0 + 1.3)
+        for a, b in ((y0 + 0.9, y0 + 1.4), (y1 - 1.4, y1 - 0.9)):
+            drawing.box(ACTIV, x, a, x + 1.0, b)
+            drawing.box(PSD, x - 0.03, a, x + 1.03, b)
+            drawing.box(SUBSTRATE, x, a, x + 1.0, b)
     for a, b, c, d in ((x0, y0, x1, y0 + 1.0), (x0, y1 - 1.0, x1, y1), (x0, y0, x0 + 1.0, y1), (x1 - 1.0, y0, x1, y1)):
         drawing.box(METAL[1], a + 0.03, b + 0.03, c - 0.03, d - 0.03)
     sx0, sx1 = straps["vss"]
@@ -558,6 +679,13 @@ def build(rows, kit, ports, top):
         for x in frange(sx0 + 0.4, sx1 - 0.4, 1.0):
             drawing.shapes(stack(x, yy, 1, 4))
     return trunk_x, ring
+
+
+def extent(xs, margin=0.2, least=0.7):
+    """Ends of a wire through every point of xs, long enough for the metal's least area."""
+    low, high = min(xs) - margin, max(xs) + margin
+    grow = max(least - (high - low), 0.0) / 2
+    return snap(low - grow), snap(high + grow)
 
 
 def frange(start, stop, step):
@@ -572,7 +700,7 @@ def label_ports(top, rows, trunk_x, ports):
         ys = [y for row in rows for (side, name), y in row.track_y.items() if name == net]
         if not ys:
             raise SystemExit(f"port {net} has no wire to label")
-        top.add(gdstk.Label(net, (trunk_x[net], snap(sum(ys) / len(ys))), layer=LABEL[1][0], texttype=LABEL[1][1]))
+        top.add(gdstk.Label(net, (trunk_x[net], snap(sum(ys) / len(ys))), layer=LABEL[4][0], texttype=LABEL[4][1]))
 
 
 def main():
@@ -584,7 +712,8 @@ def main():
     devices = flatten(cells, "meeda_core")
     kit = Kit()
     rows = [Row(kit, devices, kind, names) for kind, names in arrangement(devices)]
-    placed = [element.name for row in rows for element in row.elements if not element.name.startswith("dummy")]
+    placed = [element.name for row in rows for element in row.elements + row.overlays
+              if not element.name.startswith("dummy")]
     missing = set(devices) - set(placed)
     if missing or len(placed) != len(set(placed)):
         raise SystemExit(f"devices not placed exactly once: {sorted(missing)}")
