@@ -35,15 +35,15 @@ xmswpc vbpc on npc vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u
 * cascodes, each keeping at least 60 mV above saturation at the corners
 xmdpc vbpc vbpc vdd vdd sg13_lv_pmos w=6.5u l=4u ng=1 as=2.21p ad=2.21p ps=13.68u pd=13.68u
 
-* NMOS mirror into the vbq diode, 20 uA
+* NMOS mirror into the vbq diode, 10 uA
 * vbq is a small PMOS line of its own that feeds the NMOS lines, so that they do not wait for vbp
-xmoq1 nq nr vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
-xmoq2 nq nr vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
-xmocq vbq iref nq vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmoq nq nr vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
+* half the cascode width of the old two-unit mirror, so that nq and the unit's drain voltage stay put
+xmocq vbq iref nq vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * vbq diode with a low-voltage cascode on vbpc, so that its mirror sees the same drain
 * voltage as the cascoded outputs; l=1u units, 10 uA each, keep the line near 1 pF
-xmdq sq vbq vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=5.3p ad=5.3p ps=31.06u pd=31.06u
-xmcq vbq vbpc sq vdd sg13_lv_pmos w=38u l=0.5u ng=4 as=8.645p ad=8.645p ps=49.32u pd=49.32u
+xmdq sq vbq vdd vdd sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmcq vbq vbpc sq vdd sg13_lv_pmos w=19u l=0.5u ng=2 as=5.035p ad=5.035p ps=29.56u pd=29.56u
 
 * vbq outputs, 10 uA each
 * The vbn feed is 2.7 % narrower than its unit. The CMFB has little DC gain, and this
@@ -99,8 +99,10 @@ xinvgp feed feedb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=
 * Boost cascode biases
 * the boost cells' cascodes get lines of their own, because their step at the end of the
 * boost moved vbpc by 25 mV and iref by tens of mV when they hung on the main lines
+* The pcb line runs only while feed is high and is pulled to vdd after the boost, which
+* saves its 10 uA in operation.
 xmopc2 npc2 nr vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
-xmswpc2 pcb on npc2 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmswpc2 pcb feed npc2 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmdpc2 pcb pcb vdd vdd sg13_lv_pmos w=6.5u l=4u ng=1 as=2.21p ad=2.21p ps=13.68u pd=13.68u
 * a copy of the reference stack at 2.5 uA from vbq sets the NMOS cascode bias of the
 * boost sinks and of the main vbp feed, away from the reference itself
@@ -111,18 +113,15 @@ xmrb nrb nrb vss vss sg13_lv_nmos w=1.5u l=2u ng=1 as=0.51p ad=0.51p ps=3.68u pd
 * vbp boost cell, sixteen times the vbp diode branch
 * a replica at the same density settles on the same voltage, so the tie to vbp carries only
 * charging current and leaves no step when it opens
-* The boost sinks hang on an NMOS line of their own (nb, 40 uA from vbq), because on nr
+* The boost sinks hang on an NMOS line of their own (nb, 10 uA from vbq), because on nr
 * they made the reference line settle in about 300 ns at ss_cold. They are stopped at their
 * gates, which are cut from nb first. Stopped at their drains, they fell into triode and
 * pulled their gate line down by 27 mV.
-xmqb1 sb1 vbq vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=5.3p ad=5.3p ps=31.06u pd=31.06u
-xmqb2 sb1 vbq vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=5.3p ad=5.3p ps=31.06u pd=31.06u
-xmcb1 nb pcb sb1 vdd sg13_lv_pmos w=38u l=0.5u ng=4 as=8.645p ad=8.645p ps=49.32u pd=49.32u
-xmcb2 nb pcb sb1 vdd sg13_lv_pmos w=38u l=0.5u ng=4 as=8.645p ad=8.645p ps=49.32u pd=49.32u
-xmdb1 nb nb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
-xmdb2 nb nb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
-xmdb3 nb nb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
-xmdb4 nb nb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
+* nb is a single unit because after the boost only the main vbp feed needs it. It still
+* settles within 100 ns of bias_en, and its cascode sits on vbpc because nb never steps.
+xmqb sb1 vbq vdd vdd sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmcb nb vbpc sb1 vdd sg13_lv_pmos w=19u l=0.5u ng=2 as=5.035p ad=5.035p ps=29.56u pd=29.56u
+xmdb nb nb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
 xmtgn ngb feed nb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmtgp ngb feedb nb vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmpdgb ngb feedb vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -231,7 +230,7 @@ xmpdbn bn feedb vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.2
 xmpdr iref off vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmpdnr nr off vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmpup vbp on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmpupc2 pcb on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpupc2 pcb feed vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmpupc vbpc on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmpuq vbq on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmpuc vbc on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
