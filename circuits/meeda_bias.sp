@@ -12,9 +12,6 @@ xinvbp on off vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68
 * l=2u units of 1.5 um fingers keep the nr line at an eighth of the first cut's gate area
 xmrc iref iref nr vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmr nr nr vss vss sg13_lv_nmos w=1.5u l=2u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-* Small decoupling on iref. With the single-unit vbq mirror the pdown run at ff_hot and the
-* wakeup run at ss_cold stopped at a clock edge with trouble at iref; 37 fF carried both through.
-xciref iref vss cap_cmim w=5u l=5u
 
 * kick at bias_en that lifts nr most of the way to its level, which the 2.5 uA alone
 * would take about 100 ns to reach; the diode settles the rest in a few ns
@@ -255,6 +252,11 @@ xmkn4 kq on vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28
 * iref also stands for the route to the pin; without it the node held only device charge
 * and the transient diverged at clock edges
 cwiref iref vss 20f
+* Decoupling on iref, a real cmim beside the route estimate. With the single-unit vbq mirror
+* the pdown run at ff_hot and the wakeup run at ss_cold stopped at a clock edge with trouble
+* at iref, and 37 fF carried both through. It stays next to cwiref because the wakeup run at
+* ss_cold stopped again, at 2.4 us, with the same device placed elsewhere in this file.
+xciref iref vss cap_cmim w=5u l=5u
 cwnr nr vss 5f
 cwnp np vss 5f
 cwnpc npc vss 5f

@@ -428,3 +428,59 @@ direct methods converge, and each run gave the same bandwidth (4.925 MHz)
 through the fallback. At ss, 1.32 V and -20 C the stb deck found no operating
 point at all (see Crossings). This is not mended yet. Node sets for the
 bias lines and the stage-1 outputs are the next thing to try.
+
+Bias wake-up bench behind the core's ports
+------------------------------------------
+
+Since the CMFB sense taps became ports of meeda_core, the biaswake bench had
+still instantiated the core without them, and ngspice stopped on the netlist
+("Too few parameters for subcircuit type meeda_core",
+``signoff sim signoff/meeda.toml biaswake --corner tt``). Its settling figures
+had therefore not been seen since then. The bench now joins the taps to the
+outputs, as the analog top does.
+
+Sink current off by more than 1 % at the CMFB release at ss_cold
+----------------------------------------------------------------
+
+With the bench running again, on the bias bank of commit 00fa462 the sink
+probe at ss_cold was 1.38 % off its final current when cmfb_en rose, against
+0.66, 0.77 and 0.005 % at tt, ss_hot and ff_hot, with the tail probe within
+0.6 % everywhere (``signoff sim signoff/meeda.toml biaswake``, extracted
+core). At ss_cold the boost lasts about 590 ns after bias_en, so it still
+holds vbn at the release. In a scratch copy of the deck the sink current
+swung by up to 2 % while both outputs rose to about 1.05 V behind the shorts
+and came down again after the release, so the error follows the core's
+common-mode excursion. A vbn boost cell of eight feed units with a tie twice
+as wide held vbn about 1.5 % low for the last 80 ns before the release
+instead (1.37 % at the release), and was not kept. This is not mended.
+
+Bias bank above the power target
+--------------------------------
+
+The whole circuit drew 0.656 mW at tt after wake-up against a 0.6 mW target
+(``signoff sim signoff/meeda.toml wakeup --corner tt``), and 132 uA of it went
+to the bias bank. The nb line ran 40 uA, although after the boost only the
+main vbp feed (20 uA) needs it, the vbq line ran 20 uA, and the cascode line
+of the boost cells (pcb) ran its 10 uA in operation too.
+
+We first cut nb and vbq to one 10 uA unit each at the same current density.
+Every vbq output and the vbp feed then ran 1.3 % high (a scratch operating
+point of the biaswake deck at tt), because the vbq mirror's cascode, still
+4 um wide, carried half its old current and lifted the mirror's drain. With
+the cascode at half width the currents were back within 0.2 %. pcb now runs
+only while feed is high, and the nb line's own cascode moved to vbpc, since
+nb never steps. That gave 0.593 mW, a wake-up time of 0.862 us and a vcm peak
+of 109.7 uA at tt, and the static output common mode moved by less than
+0.3 mV at tt, ss_cold and ff_hot (op), so the vbn feed keeps its trim.
+
+Whole-circuit transients stopped at a clock edge after the saving
+-----------------------------------------------------------------
+
+With the smaller vbq mirror, the pdown run at ff_hot stopped at 563 ns and
+the wakeup run at ss_cold at 1.188 us, both at a rising clock edge during the
+boost ("timestep too small", trouble with node iref,
+``signoff sim signoff/meeda.toml pdown --corner ff_hot``). In scratch copies
+of the two decks the old 4 um cascode, or a 40 fF wire estimate on iref, each
+carried pdown through. The cascode costs the 1.3 % again, so iref now has
+37 fF of cmim of its own. In the scratch copies pdown then gave 0.479 uA at
+ff_hot and wakeup 1.414 us at ss_cold.
