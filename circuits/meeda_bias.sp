@@ -252,11 +252,13 @@ xmkn4 kq on vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28
 * iref also stands for the route to the pin; without it the node held only device charge
 * and the transient diverged at clock edges
 cwiref iref vss 20f
-* Decoupling on iref, a real cmim beside the route estimate. With the single-unit vbq mirror
-* the pdown run at ff_hot and the wakeup run at ss_cold stopped at a clock edge with trouble
-* at iref, and 37 fF carried both through. It stays next to cwiref because the wakeup run at
-* ss_cold stopped again, at 2.4 us, with the same device placed elsewhere in this file.
-xciref iref vss cap_cmim w=5u l=5u
+* Kick on iref, a real cmim beside the route estimate. With the single-unit vbq mirror the
+* pdown run at ff_hot and the wakeup run at ss_cold stopped at a clock edge with trouble at
+* iref, and 37 fF here carried both through. Tied to vss it delayed the reference, and the
+* tails were 2 % short at the CMFB release at ss_cold; from on it lifts iref as xckr lifts nr.
+* It stays next to cwiref, because with the device placed elsewhere in this file the wakeup
+* run at ss_cold stopped again at 2.4 us.
+xciref iref on cap_cmim w=5u l=5u
 cwnr nr vss 5f
 cwnp np vss 5f
 cwnpc npc vss 5f
