@@ -25,6 +25,8 @@ xamp vdd 0 inp inn outp outn vcm iref bias_en cmfb_en short_en meeda
 cloadp outp 0 1.2p
 cloadn outn 0 1.2p
 
+.include $ROOT/benches/nodesets.sp
+
 * the same sample twice, so both gains see one mismatch draw
 .control
 ac lin 1 100k 100k

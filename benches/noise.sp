@@ -24,6 +24,8 @@ xamp vdd 0 inp inn outp outn vcm iref bias_en cmfb_en short_en meeda
 cloadp outp 0 1.2p
 cloadn outn 0 1.2p
 
+.include $ROOT/benches/nodesets.sp
+
 * Poly resistor check: one divider unit on its own, so that a model without thermal
 * noise fails the bench instead of reading low
 vchk chkin 0 dc 0 ac 1

@@ -23,6 +23,8 @@ xamp vdd 0 inp inn outp outn vcm iref bias_en cmfb_en short_en meeda
 cloadp outp 0 1.2p
 cloadn outn 0 1.2p
 
+.include $ROOT/benches/nodesets.sp
+
 * The model reports vds and vdss as magnitudes for both polarities, so vds - vdss
 * is the margin from saturation for PMOS as well. Switches, inverters, the catch
 * devices and the cmc replica are off in operation and left out.

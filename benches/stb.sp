@@ -35,6 +35,8 @@ iprn 0 an dc 0 ac 0
 cloadp outp 0 1.2p
 cloadn outn 0 1.2p
 
+.include $ROOT/benches/nodesets_stb.sp
+
 * The operating point at ss_cold on the extracted core did not converge with the
 * default 1 pA current tolerance
 .option abstol=1e-9

@@ -25,6 +25,8 @@ xamp vdd 0 inp inn outp outn vcm iref bias_en cmfb_en short_en meeda
 cloadp outp 0 1.2p
 cloadn outn 0 1.2p
 
+.include $ROOT/benches/nodesets.sp
+
 * three periods to settle, five measured
 .control
 tran 20n 80u 0 20n
