@@ -36,6 +36,7 @@ cloadnl outnl 0 1.2p
 .ic v(outph)={vdd} v(outnh)={vdd} v(outpl)=0 v(outnl)=0
 
 .include $ROOT/benches/solver_options.sp
+.include $ROOT/benches/nodesets_startup.sp
 
 .control
 save outph outnh outpl outnl vcm
