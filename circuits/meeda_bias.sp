@@ -17,15 +17,25 @@ xmr nr nr vss vss sg13_lv_nmos w=1.5u l=2u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.
 * would take about 100 ns to reach; the diode settles the rest in a few ns
 xckr nr on cap_cmim w=14u l=14u
 
-* NMOS mirror into the vbp diode, 20 uA
-* two units on nb, the line of the boost sinks, under the same cascode bias, so that the
+* NMOS mirror into the vbp diode, 40 uA
+* four units on nb, the line of the boost sinks, under the same cascode bias, so that the
 * boost cell settles vbp on exactly the main branch's level
+* At 20 uA the line took 200 to 400 ns to recover once the boost let go, and the output
+* common mode, which follows vbp at about 25 mV per mV, was still 23 mV off 1 us after a
+* start from vdd at ss_cold. Twice the current halves that time.
 xmop1 np nb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
 xmop2 np nb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
-xmocp vbp ncb np vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* vbp diode, 2 units of the FDDA tail unit
+xmop3 np nb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
+xmop4 np nb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
+xmocp ncp ncb np vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* switch like the boost cell's, at its density; in power-down it makes the branch a stack of
+* three off devices, which keeps the wider branch's leakage out of the power-down current
+xmswp vbp on ncp vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* vbp diode, 4 units of the FDDA tail unit
 xmdp1 vbp vbp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
 xmdp2 vbp vbp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
+xmdp3 vbp vbp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
+xmdp4 vbp vbp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
 
 * NMOS mirror into the vbpc diode, 10 uA
 * a series switch in place of a cascode: vbpc sits near 0.3 V at 1.08 V and leaves no room for one
@@ -35,15 +45,15 @@ xmswpc vbpc on npc vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u
 * cascodes, each keeping at least 60 mV above saturation at the corners
 xmdpc vbpc vbpc vdd vdd sg13_lv_pmos w=6.5u l=4u ng=1 as=2.21p ad=2.21p ps=13.68u pd=13.68u
 
-* NMOS mirror into the vbq diode, 10 uA
+* NMOS mirror into the vbq diode, 20 uA
 * vbq is a small PMOS line of its own that feeds the NMOS lines, so that they do not wait for vbp
-xmoq nq nr vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
-* half the cascode width of the old two-unit mirror, so that nq and the unit's drain voltage stay put
-xmocq vbq iref nq vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmoq1 nq nr vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
+xmoq2 nq nr vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
+xmocq vbq iref nq vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * vbq diode with a low-voltage cascode on vbpc, so that its mirror sees the same drain
 * voltage as the cascoded outputs; l=1u units, 10 uA each, keep the line near 1 pF
-xmdq sq vbq vdd vdd sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xmcq vbq vbpc sq vdd sg13_lv_pmos w=19u l=0.5u ng=2 as=5.035p ad=5.035p ps=29.56u pd=29.56u
+xmdq sq vbq vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=5.3p ad=5.3p ps=31.06u pd=31.06u
+xmcq vbq vbpc sq vdd sg13_lv_pmos w=38u l=0.5u ng=4 as=8.645p ad=8.645p ps=49.32u pd=49.32u
 
 * vbq outputs, 10 uA each
 * The vbn feed is 2.7 % narrower than its unit. The CMFB has little DC gain, and this
@@ -99,10 +109,8 @@ xinvgp feed feedb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=
 * Boost cascode biases
 * the boost cells' cascodes get lines of their own, because their step at the end of the
 * boost moved vbpc by 25 mV and iref by tens of mV when they hung on the main lines
-* The pcb line runs only while feed is high and is pulled to vdd after the boost, which
-* saves its 10 uA in operation.
 xmopc2 npc2 nr vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
-xmswpc2 pcb feed npc2 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmswpc2 pcb on npc2 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmdpc2 pcb pcb vdd vdd sg13_lv_pmos w=6.5u l=4u ng=1 as=2.21p ad=2.21p ps=13.68u pd=13.68u
 * a copy of the reference stack at 2.5 uA from vbq sets the NMOS cascode bias of the
 * boost sinks and of the main vbp feed, away from the reference itself
@@ -110,18 +118,21 @@ xmqrb ncb vbq vdd vdd sg13_lv_pmos w=2.5u l=1u ng=1 as=0.85p ad=0.85p ps=5.68u p
 xmrcb ncb ncb nrb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmrb nrb nrb vss vss sg13_lv_nmos w=1.5u l=2u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
-* vbp boost cell, sixteen times the vbp diode branch
+* vbp boost cell, eight times the vbp diode branch
 * a replica at the same density settles on the same voltage, so the tie to vbp carries only
 * charging current and leaves no step when it opens
-* The boost sinks hang on an NMOS line of their own (nb, 10 uA from vbq), because on nr
+* The boost sinks hang on an NMOS line of their own (nb, 40 uA from vbq), because on nr
 * they made the reference line settle in about 300 ns at ss_cold. They are stopped at their
 * gates, which are cut from nb first. Stopped at their drains, they fell into triode and
 * pulled their gate line down by 27 mV.
-* nb is a single unit because after the boost only the main vbp feed needs it. It still
-* settles within 100 ns of bias_en, and its cascode sits on vbpc because nb never steps.
-xmqb sb1 vbq vdd vdd sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xmcb nb vbpc sb1 vdd sg13_lv_pmos w=19u l=0.5u ng=2 as=5.035p ad=5.035p ps=29.56u pd=29.56u
-xmdb nb nb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
+xmqb1 sb1 vbq vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=5.3p ad=5.3p ps=31.06u pd=31.06u
+xmqb2 sb1 vbq vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=5.3p ad=5.3p ps=31.06u pd=31.06u
+xmcb1 nb pcb sb1 vdd sg13_lv_pmos w=38u l=0.5u ng=4 as=8.645p ad=8.645p ps=49.32u pd=49.32u
+xmcb2 nb pcb sb1 vdd sg13_lv_pmos w=38u l=0.5u ng=4 as=8.645p ad=8.645p ps=49.32u pd=49.32u
+xmdb1 nb nb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
+xmdb2 nb nb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
+xmdb3 nb nb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
+xmdb4 nb nb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
 xmtgn ngb feed nb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmtgp ngb feedb nb vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmpdgb ngb feedb vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -230,7 +241,7 @@ xmpdbn bn feedb vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.2
 xmpdr iref off vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmpdnr nr off vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmpup vbp on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmpupc2 pcb feed vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpupc2 pcb on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmpupc vbpc on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmpuq vbq on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmpuc vbc on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -252,15 +263,9 @@ xmkn4 kq on vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28
 * iref also stands for the route to the pin; without it the node held only device charge
 * and the transient diverged at clock edges
 cwiref iref vss 20f
-* Kick on iref, a real cmim beside the route estimate. With the single-unit vbq mirror the
-* pdown run at ff_hot and the wakeup run at ss_cold stopped at a clock edge with trouble at
-* iref, and 37 fF here carried both through. Tied to vss it delayed the reference, and the
-* tails were 2 % short at the CMFB release at ss_cold; from on it lifts iref as xckr lifts nr.
-* It stays next to cwiref, because with the device placed elsewhere in this file the wakeup
-* run at ss_cold stopped again at 2.4 us.
-xciref iref on cap_cmim w=5u l=5u
 cwnr nr vss 5f
 cwnp np vss 5f
+cwncp ncp vss 2f
 cwnpc npc vss 5f
 cwnq nq vss 5f
 cwsq sq vss 5f

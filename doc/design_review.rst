@@ -154,10 +154,13 @@ to 0.40 V sound, and R11 shows that it was not.
        boost in the bias bank, cmc on its own replica while cmfb_en is low.
      - wakeup bench prints the output common mode, vcm current and release
        step before the shorts open; startup row; a recorded run with en
-       toggled during the sequence. The startup row is met at every corner
-       since the catch bias was lowered and the sink feed trimmed. Still
-       open and listed as pending: the loads come on before stage 1 leaves
-       its clamp, so the release step and the vcm current miss their aims
+       toggled during the sequence. The loads came on before stage 1 left
+       its clamp, so stage 2 is now held as a diode behind the shorts while
+       bias_en is high and cmfb_en low, and the release step and the vcm
+       current meet their aims at every corner (wakeup bench, extracted
+       core). The startup row, with the CMFB on from the start, needed the
+       main vbp branch at twice its current, so that vbp recovers quickly
+       once the boost lets go
    * - R15
      - With weakly inverted cmc sinks the cmc gate grows several times, and
        the common-mode phase margin at ff_hot falls to about 41 to 49 deg.
@@ -189,7 +192,8 @@ to 0.40 V sound, and R11 shows that it was not.
        corner timed before the layout's configuration was fixed.
      - CI wall time in the README. The cause was the 1 pA current
        tolerance in power-down. With 1 nA and a 1 TOhm node shunt the
-       extracted runs converge at every corner with a 5 ns step
+       extracted runs converge at every corner, pdown with a 5 ns step
+       and the wake-up decks with 1 ns
    * - R19
      - At 0.10 V input the two tails differ by 0.25 V in drain voltage,
        1.25 % of current at an Early voltage of 20 V.

@@ -557,3 +557,70 @@ of the two decks the old 4 um cascode, or a 40 fF wire estimate on iref, each
 carried pdown through. The cascode costs the 1.3 % again, so iref now has
 37 fF of cmim of its own. In the scratch copies pdown then gave 0.479 uA at
 ff_hot and wakeup 1.414 us at ss_cold.
+
+Bias bank saving withdrawn
+--------------------------
+
+With the stage-2 hold in place, the saving above broke two other figures. In a
+scratch copy of the startup deck at ss_cold (extracted core, the sign-off
+run's netlist), both copies' outputs rose to about 1.08 V during the boost,
+as before, but after the boost vbp came back slowly through the single nb
+unit, the start from vdd undershot to 0.15 V and was still -66.7 mV off at
+1.1 us, against the row's 20 mV. The wakeup run at tt stopped at a clock edge
+at 938 ns ("trouble with node clk", ``signoff sim signoff/meeda.toml wakeup
+--corner tt``), and a scratch copy with ``gmin=1e-11`` that ran through
+gave 0.593 mW but a peak vcm current of 54.5 uA at the end of the boost,
+against the aim of 40 uA. Two smaller savings were tried in the same startup
+copy: the nb line at two units with the vbq and pcb savings kept read
+19.3 mV (static, settled by 1.1 us), and with only the vbq and pcb savings
+22.3 mV. Each bias line's density moves the vbp feed and with it the static
+output common-mode error at ss_cold, which sits near 17 mV without any saving.
+The bias bank is back at its earlier sizes (0.656 mW and 37.9 uA at tt in a
+scratch copy of the wakeup deck), and the power target stays open with these
+three attempts. A saving would first need the common-mode error at ss_cold
+trimmed away from its limit.
+
+Start-up row met only through the transient fallback
+----------------------------------------------------
+
+The startup row read 15.4 mV at ss_cold in the sign-off run of ebfcc43, but
+that deck's operating point had converged only through ngspice's transient
+fallback, which ignores ``.ic``, so the copy meant to start from vdd started
+near 0.1 V. With the node sets the operating point converges and the copy
+starts from vdd, and the row read 22.8 mV at ss_cold
+(``signoff sim signoff/meeda.toml startup --corner ss_cold``, extracted
+core). In a scratch copy of the deck both copies' outputs rise to vdd during
+the boost, because the stage-2 loads come on with vbp while stage 1 is still
+at its clamp, and come down when the boost ends. Their fall pulls vbp down by
+about 4 mV through the loads, the vbp line (about 80 pF on a 20 uA diode)
+then recovers over 200 to 400 ns, and the output common mode follows vbp at
+about 25 mV per mV. Two changes were tried in the same copy. Holding stage 2
+as a diode until the boost ends (cmfb_en gated by the boost inside the bias
+bank) kept the outputs off the rail but moved the common-mode step after the
+boost, when vbp is no longer tied, and gave 29.1 mV. A boost of half the
+length gave 91.2 mV without the hold and 15.2 mV with it, which needs a new
+port between the bias bank and the drawn core. The main vbp branch at twice
+its current (40 uA, four diode units) gave 0.3 and 9.3 mV with no new port,
+and that is the fix. It costs about 24 uW (0.683 mW at tt,
+``signoff sim signoff/meeda.toml wakeup --corner tt``).
+
+The wider branch raised the power-down current at ff_hot from 0.493 to
+0.506 uA (pdown), through its short cascode, which stands off the whole
+supply with its gate at vss. A switch like the boost cell's, at the same
+density and with its gate on ``on``, makes the branch a stack of three off
+devices in power-down. With it pdown reads 0.490 uA at ff_hot and the startup
+row 15.1 mV at ss_cold. A cascode of twice the length instead (l=0.26u at
+twice the width) moved the main branch off the boost cell's level and gave
+51.5 mV at ss_cold.
+
+Clock-edge stops at a 2 ns step
+-------------------------------
+
+After the layout rework the wakeup run at ss_cold stopped at the rising clock
+edge at 1.688 us ("trouble with node clk",
+``signoff sim signoff/meeda.toml wakeup --corner ss_cold``). In scratch copies
+of that run ``itl4=100`` and the trapezoidal method still stopped, while a
+1 ns step limit, a 100 GOhm node shunt and ``gmin=1e-11`` each ran through.
+The shunt and gmin add leakage to the power-down current, which has little
+room at ff_hot, and the 1 ns run took 197 s against 197 s for a 2 ns run of
+the same circuit that got through, so the wake-up decks now use 1 ns.

@@ -94,8 +94,8 @@ raises ready last. The bias bank carries a self-timed start-up boost for the
 first 500 to 600 ns after bias_en, so that the sinks and tails are within about
 1 % of their final current before cmfb_en rises. The timed run raises en while
 the clock is low. The runs outside the rows (en just after a clock edge, en
-toggled during the sequence, slow clock edges, bias settling) are recorded in
-`doc/recorded_runs.rst`.
+toggled during the sequence, slow clock edges, bias settling) are kept in the
+Recorded runs document under `doc/`.
 
 | Event | Measured at tt | Latest |
 |---|---|---|
@@ -105,13 +105,14 @@ toggled during the sequence, slow clock edges, bias settling) are recorded in
 | ready high | 1782 ns | 1875 ns |
 
 The times come from `signoff sim signoff/meeda.toml wakeup --corner tt` on the
-extracted core, with the circuit of commit ebfcc43. Note that the release is still not the small step that the
-plan aims at. The boost brings the stage-2 loads on before stage 1 leaves its
-power-down clamp, so the outputs rise behind the weak shorts, vcm carries 58 to
-133 uA at its peak, and the differential output overshoots to about 0.8 V at
-tt before the shorts open. The release step is 1.3 % (ff_hot) to 242 %
-(ss_cold) of the final output. The wake-up still meets its limit at every
-corner, and the point is open in `signoff/pending`.
+extracted core, with the circuit of commit COMMIT.
+
+While bias_en is high and cmfb_en still low, stage 2 is held as a diode
+(transmission gates from each output to its stage-2 gate), so the outputs sit
+near vcm behind the shorts instead of rising with the stage-2 loads. In the
+wakeup runs of that commit the release step is 0.08 % (tt) to 0.47 % (ss_hot)
+of the final output, and the peak vcm current 23.9 uA (ss_hot) to 37.3 uA
+(tt), against the aims of 20 % and 40 uA.
 
 ![Wake-up at tt, extracted core](doc/wakeup_tt.png)
 
@@ -125,11 +126,13 @@ meeda_core is drawn by `layout/draw_core.py` (gdstk, with the kit's PCells
 generated one at a time through KLayout's Python) as a common-centroid unit
 array: pairs A and B in one 2-D centroid with dummies, tails side by side,
 sinks interdigitated, and the capacitors, resistors and stage 2 mirrored about
-the centre line. `layout/README.md` gives the floorplan. The core measures
-235 by 283 um (66,536 um2 in LVS), against the plan's target of 40,000 um2,
-which stays open in `signoff/pending`. Our own script, `layout/check_rules.py`,
-measures the latch-up tie distance (LU.b) and the space beside wide metal on the
-same GDS.
+the centre line. The notes beside the layout script give the floorplan. The
+core measures 214.2 by 213.6 um (45,777 um2 in LVS), against the plan's target
+of 40,000 um2. The drawing was reworked six times from 66,536 um2, and the rest
+would need smaller devices, so the target stands in `signoff/pending` as out of
+reach with its best figure. Our own script, `layout/check_rules.py`, measures
+the latch-up tie distance (LU.b) and the space beside wide metal on the same
+GDS.
 
 ![meeda_core layout](doc/meeda_core_layout.png)
 
@@ -198,7 +201,7 @@ node, which adds under 1 nA to the power-down current.
 ## Design notes
 
 The design follows the architecture with the fixes of its design review
-(`doc/design_review.rst`). A few choices are worth knowing before reading the
+(the Design review document under `doc/`). A few choices are worth knowing before reading the
 netlists.
 
 - The loop balances the two pairs' currents, not their voltages, so the gain
