@@ -624,3 +624,16 @@ of that run ``itl4=100`` and the trapezoidal method still stopped, while a
 The shunt and gmin add leakage to the power-down current, which has little
 room at ff_hot, and the 1 ns run took 197 s against 197 s for a 2 ns run of
 the same circuit that got through, so the wake-up decks now use 1 ns.
+
+Main vbp cascode inside triode at ss_hot
+----------------------------------------
+
+With the power-down switch above it, the main vbp branch's cascode (xmocp)
+sits 22.7 mV inside triode at ss_hot and 126.9 mV clear at tt
+(``signoff sim signoff/meeda.toml op --schematic``), against 59.1 mV at
+ss_hot before the switch. The switch's gate drive is weak there, and it takes
+the headroom. The boost cell's cascode stands under a switch of the same
+density and is left in the same state, so the two branches still match, and
+every row holds at ss_hot. A wider switch in both branches would give the
+headroom back. That was not tried, and the op bench's least margin reads
+negative at ss_hot until it is.
