@@ -23,14 +23,19 @@ xckr nr on cap_cmim w=14u l=14u
 * At 20 uA the line took 200 to 400 ns to recover once the boost let go, and the output
 * common mode, which follows vbp at about 25 mV per mV, was still 23 mV off 1 us after a
 * start from vdd at ss_cold. Twice the current halves that time.
-xmop1 np nb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
-xmop2 np nb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
-xmop3 np nb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
-xmop4 np nb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
+* The units are 2.3 % wider than the nb diode's: they stand about 60 mV lower than it under
+* their cascode, and the width gives back what the Early effect takes there, so that vbp
+* and the output common mode stay where the 1.5 um fingers put them before the change.
+xmop1 np nb vss vss sg13_lv_nmos w=6.14u l=2u ng=4 as=1.397p ad=1.397p ps=9.495u pd=9.495u
+xmop2 np nb vss vss sg13_lv_nmos w=6.14u l=2u ng=4 as=1.397p ad=1.397p ps=9.495u pd=9.495u
+xmop3 np nb vss vss sg13_lv_nmos w=6.14u l=2u ng=4 as=1.397p ad=1.397p ps=9.495u pd=9.495u
+xmop4 np nb vss vss sg13_lv_nmos w=6.14u l=2u ng=4 as=1.397p ad=1.397p ps=9.495u pd=9.495u
 xmocp ncp ncb np vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* switch like the boost cell's, at its density; in power-down it makes the branch a stack of
-* three off devices, which keeps the wider branch's leakage out of the power-down current
-xmswp vbp on ncp vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* in power-down the switch makes the branch a stack of three off devices, which keeps the
+* wider branch's leakage out of the power-down current. Its source sits near vbp, so the body
+* effect leaves it little drive: at w=8u it took 80 mV and put the cascode 54 mV inside triode
+* at ss_cold; three fingers take about 40 mV.
+xmswp vbp on ncp vss sg13_lv_nmos w=24u l=0.13u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u
 * vbp diode, 4 units of the FDDA tail unit
 xmdp1 vbp vbp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
 xmdp2 vbp vbp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
@@ -115,7 +120,10 @@ xmdpc2 pcb pcb vdd vdd sg13_lv_pmos w=6.5u l=4u ng=1 as=2.21p ad=2.21p ps=13.68u
 * a copy of the reference stack at 2.5 uA from vbq sets the NMOS cascode bias of the
 * boost sinks and of the main vbp feed, away from the reference itself
 xmqrb ncb vbq vdd vdd sg13_lv_pmos w=2.5u l=1u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
-xmrcb ncb ncb nrb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* w=4u, a quarter of the cascodes' density, sets ncb about 80 mV lower than a 1 um device,
+* which splits the headroom between the cascodes (33 mV at ss_cold) and their sinks
+* (57 mV at ff_hot)
+xmrcb ncb ncb nrb vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmrb nrb nrb vss vss sg13_lv_nmos w=1.5u l=2u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * vbp boost cell, eight times the vbp diode branch
@@ -125,6 +133,7 @@ xmrb nrb nrb vss vss sg13_lv_nmos w=1.5u l=2u ng=1 as=0.51p ad=0.51p ps=3.68u pd
 * they made the reference line settle in about 300 ns at ss_cold. They are stopped at their
 * gates, which are cut from nb first. Stopped at their drains, they fell into triode and
 * pulled their gate line down by 27 mV.
+* Their units are 2.3 % wider than the nb diode's, as in the main branch.
 xmqb1 sb1 vbq vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=5.3p ad=5.3p ps=31.06u pd=31.06u
 xmqb2 sb1 vbq vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=5.3p ad=5.3p ps=31.06u pd=31.06u
 xmcb1 nb pcb sb1 vdd sg13_lv_pmos w=38u l=0.5u ng=4 as=8.645p ad=8.645p ps=49.32u pd=49.32u
@@ -136,39 +145,42 @@ xmdb4 nb nb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=
 xmtgn ngb feed nb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmtgp ngb feedb nb vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmpdgb ngb feedb vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmbp1 nbp ngb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
-xmbp2 nbp ngb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
-xmbp3 nbp ngb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
-xmbp4 nbp ngb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
-xmbp5 nbp ngb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
-xmbp6 nbp ngb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
-xmbp7 nbp ngb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
-xmbp8 nbp ngb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
-xmbp9 nbp ngb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
-xmbp10 nbp ngb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
-xmbp11 nbp ngb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
-xmbp12 nbp ngb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
-xmbp13 nbp ngb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
-xmbp14 nbp ngb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
-xmbp15 nbp ngb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
-xmbp16 nbp ngb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
-xmbp17 nbp ngb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
-xmbp18 nbp ngb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
-xmbp19 nbp ngb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
-xmbp20 nbp ngb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
-xmbp21 nbp ngb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
-xmbp22 nbp ngb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
-xmbp23 nbp ngb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
-xmbp24 nbp ngb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
-xmbp25 nbp ngb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
-xmbp26 nbp ngb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
-xmbp27 nbp ngb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
-xmbp28 nbp ngb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
-xmbp29 nbp ngb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
-xmbp30 nbp ngb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
-xmbp31 nbp ngb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
-xmbp32 nbp ngb vss vss sg13_lv_nmos w=6u l=2u ng=4 as=1.365p ad=1.365p ps=9.32u pd=9.32u
+xmbp1 nbp ngb vss vss sg13_lv_nmos w=6.14u l=2u ng=4 as=1.397p ad=1.397p ps=9.495u pd=9.495u
+xmbp2 nbp ngb vss vss sg13_lv_nmos w=6.14u l=2u ng=4 as=1.397p ad=1.397p ps=9.495u pd=9.495u
+xmbp3 nbp ngb vss vss sg13_lv_nmos w=6.14u l=2u ng=4 as=1.397p ad=1.397p ps=9.495u pd=9.495u
+xmbp4 nbp ngb vss vss sg13_lv_nmos w=6.14u l=2u ng=4 as=1.397p ad=1.397p ps=9.495u pd=9.495u
+xmbp5 nbp ngb vss vss sg13_lv_nmos w=6.14u l=2u ng=4 as=1.397p ad=1.397p ps=9.495u pd=9.495u
+xmbp6 nbp ngb vss vss sg13_lv_nmos w=6.14u l=2u ng=4 as=1.397p ad=1.397p ps=9.495u pd=9.495u
+xmbp7 nbp ngb vss vss sg13_lv_nmos w=6.14u l=2u ng=4 as=1.397p ad=1.397p ps=9.495u pd=9.495u
+xmbp8 nbp ngb vss vss sg13_lv_nmos w=6.14u l=2u ng=4 as=1.397p ad=1.397p ps=9.495u pd=9.495u
+xmbp9 nbp ngb vss vss sg13_lv_nmos w=6.14u l=2u ng=4 as=1.397p ad=1.397p ps=9.495u pd=9.495u
+xmbp10 nbp ngb vss vss sg13_lv_nmos w=6.14u l=2u ng=4 as=1.397p ad=1.397p ps=9.495u pd=9.495u
+xmbp11 nbp ngb vss vss sg13_lv_nmos w=6.14u l=2u ng=4 as=1.397p ad=1.397p ps=9.495u pd=9.495u
+xmbp12 nbp ngb vss vss sg13_lv_nmos w=6.14u l=2u ng=4 as=1.397p ad=1.397p ps=9.495u pd=9.495u
+xmbp13 nbp ngb vss vss sg13_lv_nmos w=6.14u l=2u ng=4 as=1.397p ad=1.397p ps=9.495u pd=9.495u
+xmbp14 nbp ngb vss vss sg13_lv_nmos w=6.14u l=2u ng=4 as=1.397p ad=1.397p ps=9.495u pd=9.495u
+xmbp15 nbp ngb vss vss sg13_lv_nmos w=6.14u l=2u ng=4 as=1.397p ad=1.397p ps=9.495u pd=9.495u
+xmbp16 nbp ngb vss vss sg13_lv_nmos w=6.14u l=2u ng=4 as=1.397p ad=1.397p ps=9.495u pd=9.495u
+xmbp17 nbp ngb vss vss sg13_lv_nmos w=6.14u l=2u ng=4 as=1.397p ad=1.397p ps=9.495u pd=9.495u
+xmbp18 nbp ngb vss vss sg13_lv_nmos w=6.14u l=2u ng=4 as=1.397p ad=1.397p ps=9.495u pd=9.495u
+xmbp19 nbp ngb vss vss sg13_lv_nmos w=6.14u l=2u ng=4 as=1.397p ad=1.397p ps=9.495u pd=9.495u
+xmbp20 nbp ngb vss vss sg13_lv_nmos w=6.14u l=2u ng=4 as=1.397p ad=1.397p ps=9.495u pd=9.495u
+xmbp21 nbp ngb vss vss sg13_lv_nmos w=6.14u l=2u ng=4 as=1.397p ad=1.397p ps=9.495u pd=9.495u
+xmbp22 nbp ngb vss vss sg13_lv_nmos w=6.14u l=2u ng=4 as=1.397p ad=1.397p ps=9.495u pd=9.495u
+xmbp23 nbp ngb vss vss sg13_lv_nmos w=6.14u l=2u ng=4 as=1.397p ad=1.397p ps=9.495u pd=9.495u
+xmbp24 nbp ngb vss vss sg13_lv_nmos w=6.14u l=2u ng=4 as=1.397p ad=1.397p ps=9.495u pd=9.495u
+xmbp25 nbp ngb vss vss sg13_lv_nmos w=6.14u l=2u ng=4 as=1.397p ad=1.397p ps=9.495u pd=9.495u
+xmbp26 nbp ngb vss vss sg13_lv_nmos w=6.14u l=2u ng=4 as=1.397p ad=1.397p ps=9.495u pd=9.495u
+xmbp27 nbp ngb vss vss sg13_lv_nmos w=6.14u l=2u ng=4 as=1.397p ad=1.397p ps=9.495u pd=9.495u
+xmbp28 nbp ngb vss vss sg13_lv_nmos w=6.14u l=2u ng=4 as=1.397p ad=1.397p ps=9.495u pd=9.495u
+xmbp29 nbp ngb vss vss sg13_lv_nmos w=6.14u l=2u ng=4 as=1.397p ad=1.397p ps=9.495u pd=9.495u
+xmbp30 nbp ngb vss vss sg13_lv_nmos w=6.14u l=2u ng=4 as=1.397p ad=1.397p ps=9.495u pd=9.495u
+xmbp31 nbp ngb vss vss sg13_lv_nmos w=6.14u l=2u ng=4 as=1.397p ad=1.397p ps=9.495u pd=9.495u
+xmbp32 nbp ngb vss vss sg13_lv_nmos w=6.14u l=2u ng=4 as=1.397p ad=1.397p ps=9.495u pd=9.495u
 xmcbp cbp ncb nbp vss sg13_lv_nmos w=64u l=0.13u ng=8 as=13.36p ad=13.36p ps=75.34u pd=75.34u
+* The switch keeps the first cut's width, a third of the main one's density. Its cascode stays
+* saturated over the corners (ncb lowered for the main branch), so the drop across it does not
+* reach the current, and three times the width added 9 nA to the power-down current at ff_hot.
 xmsbp bp feed cbp vss sg13_lv_nmos w=64u l=0.13u ng=8 as=13.36p ad=13.36p ps=75.34u pd=75.34u
 xmdbp1 bp bp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
 xmdbp2 bp bp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u

@@ -625,15 +625,34 @@ The shunt and gmin add leakage to the power-down current, which has little
 room at ff_hot, and the 1 ns run took 197 s against 197 s for a 2 ns run of
 the same circuit that got through, so the wake-up decks now use 1 ns.
 
-Main vbp cascode inside triode at ss_hot
-----------------------------------------
+Main vbp cascode inside triode at the ss corners
+------------------------------------------------
 
 With the power-down switch above it, the main vbp branch's cascode (xmocp)
-sits 22.7 mV inside triode at ss_hot and 126.9 mV clear at tt
-(``signoff sim signoff/meeda.toml op --schematic``), against 59.1 mV at
-ss_hot before the switch. The switch's gate drive is weak there, and it takes
-the headroom. The boost cell's cascode stands under a switch of the same
-density and is left in the same state, so the two branches still match, and
-every row holds at ss_hot. A wider switch in both branches would give the
-headroom back. That was not tried, and the op bench's least margin reads
-negative at ss_hot until it is.
+sat 54.5 mV inside triode at ss_cold and 22.7 mV at ss_hot, and 126.9 mV clear
+at tt (``signoff sim signoff/meeda.toml op --schematic``). The switch's source
+sits near vbp, so the body effect leaves it little drive: it took 77 to 86 mV
+at w=8u. Its sinks (xmop) meanwhile had 125 to 234 mV to spare, because the
+cascode bias ncb came from a 1 um device at 2.5 uA/um.
+
+Fix: the switch at three fingers (about 40 mV) and the ncb device at w=4u
+(ncb about 60 to 85 mV lower). The cascode now has 32.2 mV at ss_cold,
+82.8 mV at ss_hot and 236.2 mV at tt, and the sinks 55.5 mV at ff_hot. The
+sinks then stood 60 mV lower, and their Early effect took 1.8 to 2.7 % of the
+branch current. vbp rose by 2.3 mV at tt and the static output common mode by
+32 mV, and the startup row read 42.9 mV at ss_cold and 39.3 mV at ss_hot. The
+sink units (and the boost cell's, so that the two branches still match) are
+2.3 % wider, which gives the current back: startup reads 8.3, 6.3, 5.4 and
+8.2 mV at tt, ss_cold, ss_hot and ff_hot
+(``signoff sim signoff/meeda.toml startup``), against 10.7, 15.1, 8.0 and
+12.8 mV before.
+
+The boost cell's switch was first widened alike, with its driver. That added
+9.3 and 3.7 nA of static leakage at ff_hot (an operating point of the
+power-down state with the clock stopped, in a scratch copy of the pdown deck)
+and the pdown row read 0.504 uA. With the lower ncb the boost cascode should
+stand about 5 mV clear of triode at ss_cold (ncb 59 mV lower against the 54.5
+mV it lacked), an estimate that was not measured during the boost, and the
+startup and wake-up figures above and below hold with it, so the switch keeps
+its width: pdown reads 0.491 uA at ff_hot
+(``signoff sim signoff/meeda.toml pdown --corner ff_hot``).
