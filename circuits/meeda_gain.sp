@@ -45,12 +45,16 @@ xrsh   sh    shg      vss rhigh w=0.5u l=40u
 xrshb  shb   shbg     vss rhigh w=0.5u l=40u
 
 * Output shorts
-* deliberately weak, 10 to 26 kOhm at vcm over the corners, so the live loop can
-* drive its full output against them before release; the NMOS carries most of it
-xswpn  outp  shg      vcm vss sg13_lv_nmos w=0.45u l=1u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
-xswpp  outp  shbg     vcm vdd sg13_lv_pmos w=0.45u l=1u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
-xswnn  outn  shg      vcm vss sg13_lv_nmos w=0.45u l=1u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
-xswnp  outn  shbg     vcm vdd sg13_lv_pmos w=0.45u l=1u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+* deliberately weak, so the live loop can drive its full output against them before
+* release; the NMOS carries most of it. At w=0.45u (10 to 26 kOhm at vcm over the
+* corners) vcm carried 50 uA at ff, 1.32 V and -20 C, when the sinks came up before
+* the loads and pulled the outputs to 0.18 V behind the shorts, and 39.9 uA at
+* w=0.3u. w=0.3u l=1.5u makes them 2.25 times weaker with the same gate area, so
+* that the channel charge at opening stays as it was.
+xswpn  outp  shg      vcm vss sg13_lv_nmos w=0.3u l=1.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xswpp  outp  shbg     vcm vdd sg13_lv_pmos w=0.3u l=1.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xswnn  outn  shg      vcm vss sg13_lv_nmos w=0.3u l=1.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xswnp  outn  shbg     vcm vdd sg13_lv_pmos w=0.3u l=1.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * Wire estimates, plain capacitors until the block is drawn
 cwmid  mid   vss 2f

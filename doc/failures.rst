@@ -656,3 +656,21 @@ mV it lacked), an estimate that was not measured during the boost, and the
 startup and wake-up figures above and below hold with it, so the switch keeps
 its width: pdown reads 0.491 uA at ff_hot
 (``signoff sim signoff/meeda.toml pdown --corner ff_hot``).
+
+vcm current at wake-up at the cold, high-supply crossings
+---------------------------------------------------------
+
+At the crossings ff, 1.32 V, -20 C and ss, 1.32 V, -20 C the peak vcm current
+at wake-up read 50.5 and 47.0 uA against the plan's 40 uA
+(``signoff sim benches/crossings.toml wakeup --corner ff_cold``). A scratch
+copy that wrote the vcm current showed the peak 50 ns after bias_en: the
+boosted vbn line reached its level in about 30 ns while vbp was still 80 mV
+above its own, so the sinks came up before the loads and pulled both outputs
+to 0.18 V behind the shorts, which were at their strongest there. Fix: the
+shorts at w=0.3u and l=1.5u in place of w=0.45u and l=1u, 2.25 times weaker
+with the same gate area and so the same channel charge at opening (w=0.3u
+alone gave 39.9 uA). The peak now reads 30.7 uA at ff_cold, 26.9 uA at
+ss_cold_high, 21.4 uA at tt and 12.9 uA at ss_hot (38.0 uA at tt before), the
+release step 0.060 % at tt and 0.359 % at ss_hot, and the
+wake-up time 0.839 us at tt (``signoff sim benches/crossings.toml wakeup
+--corner tt,ss_hot,ff_cold,ss_cold_high``).
