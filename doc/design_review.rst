@@ -74,9 +74,13 @@ before the first netlist, and no limit was eased.
      - serious
      - Weak shorts of 3 to 20 kOhm, so the amplifier reaches its output
        behind them and the release is a small step.
-     - wakeup bench, row wakeup, peak vcm current printed. The first cut
-       meets the row, but its bias settles too slowly for the output to build
-       up behind the shorts, so this finding is still open in the pending list
+     - wakeup bench, row wakeup, peak vcm current and release step printed.
+       In the sign-off run of 3e69383 the release step is 0.06 to 0.49 % and
+       the peak vcm current 12.9 to 21.4 uA over the corners, and at most
+       30.7 uA at the crossings (Crossings). After the crossings at 1.32 V
+       and -20 C the shorts are 2.25 times weaker by W/L than their first
+       sizing of 10 to 26 kOhm (scaled, not measured), noted among the
+       design failures
    * - R8
      - The noise budget left out most of the sinks. The thermal noise at
        ss_hot is about 15.3 nV/rtHz, 17.9 in all.

@@ -426,8 +426,10 @@ scratch copy of the ac deck at tt neither a 1 nA current tolerance, nor
 ``itl1=1000``, nor 50 gmin and source steps, nor a 1 GOhm node shunt let the
 direct methods converge, and each run gave the same bandwidth (4.925 MHz)
 through the fallback. At ss, 1.32 V and -20 C the stb deck found no operating
-point at all (see Crossings). This is not mended yet. Node sets for the
-bias lines and the stage-1 outputs are the next thing to try.
+point at all (see Crossings). Node sets written from converged operating
+points (``scripts/write_nodesets.py``, one block a supply) mended it at the
+four sign-off corners: no deck of the sign-off run of 3e69383 needed the
+fallback. The crossing ss_cold_high still does (next note).
 
 Stage 2 held as a diode behind the shorts
 -----------------------------------------
@@ -674,3 +676,30 @@ ss_cold_high, 21.4 uA at tt and 12.9 uA at ss_hot (38.0 uA at tt before), the
 release step 0.060 % at tt and 0.359 % at ss_hot, and the
 wake-up time 0.839 us at tt (``signoff sim benches/crossings.toml wakeup
 --corner tt,ss_hot,ff_cold,ss_cold_high``).
+
+Operating point at the ss_cold_high crossing
+--------------------------------------------
+
+The decks choose their node sets by supply, and at 1.32 V the sign-off corner
+is ff_hot. At ss, 1.32 V and -20 C those values are far from the operating
+point (vbp 0.90 V at ff_hot against 0.77 V, vbn 0.16 against 0.30 V, in the
+op bench on the schematic core), and in ``make crossings`` ac, noise,
+gain_cm and startup reached it only through the transient fallback, while the
+stb deck found none. Three attempts on the 1.32 V block:
+
+1. ff_hot's values alone (commit d4360d6): stb without an operating point.
+2. The mean of ff_hot and ss_cold_high (commit 5112c9c): the same.
+3. Node sets only on the nets where the corners of one supply agree within
+   50 mV (54 of 94 nets at 1.32 V and 69 at 1.08 V, in a working copy):
+   ac went through the fallback at ff_hot, ss_cold, ss_hot and
+   ss_cold_high, and stb at ss_cold. Withdrawn.
+
+In a scratch copy of the ss_cold_high stb run with the 1.08 V block in place
+of the 1.32 V one, the operating point converged at once (DC loop gain 54.2
+and 53.1 dB, phase margins 77.5 and 69.3 deg, dm and cm), and so did the ac
+deck with the 1.08 V or the 1.2 V block. The circuit has its operating point
+there; the decks cannot choose node sets by temperature or process, since
+ngspice's ``.if`` sees parameters only. The item stays in the pending list.
+In a run of the offset deck at ss_cold outside sign-off, 12 of 100 mismatch
+samples also went through the fallback; the sign-off run holds offset at tt,
+where none did.

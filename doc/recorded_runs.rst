@@ -8,8 +8,8 @@ hand-written netlists with estimated wire loads, and the sequencer as
 synthesised kit cells. None of them is part of CI.
 
 Wake-up timing is given in ns after the enable edge, in the order bias_en,
-cmfb_en, short_en low, ready. The timed run for comparison is
-``signoff sim signoff/meeda.toml wakeup --corner tt`` at the same commit:
+cmfb_en, short_en low, ready. The timed run for comparison is the wakeup
+bench at tt in the sign-off run of commit 3e69383, on the same circuit:
 157, 532, 782, 1782 ns, wake-up 0.839 us, gain 10.946 V/V, output common mode
 345.9 mV and vcm current 1.24 uA just before the shorts open, release step
 0.060 % of the final output, peak vcm current 21.4 uA.
@@ -31,9 +31,9 @@ cmfb_en, short_en low, ready. The timed run for comparison is
        timed run apart from the one clock.
    * - Power-down with clock edges slowed to 2 ns (10 to 90 %)
      - ``signoff sim signoff/meeda.toml pdown_slow --corner ff_hot``
-     - 0.492 uA, against 0.491 uA with 1 ns edges (
-       ``signoff sim signoff/meeda.toml pdown --corner ff_hot``). The first
-       cut rose from 0.77 to 1.00 uA when the clock edges slowed.
+     - 0.492 uA, against 0.492 uA with 1 ns edges (pdown bench at ff_hot in
+       the sign-off run of 3e69383, on the same circuit). The first cut rose
+       from 0.77 to 1.00 uA when the clock edges slowed.
    * - en falling during the sequence and rising again
      - ``signoff sim signoff/meeda.toml wakeup_toggle --corner tt``
      - en falls at 1100 ns, after cmfb_en and with the boost still on, and

@@ -44,46 +44,51 @@ corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C)
 and ff_hot (1.32 V, 85 C), with the slow and fast resistor and capacitor corners.
 
 Every figure below comes from the sign-off run `signoff run signoff/meeda.toml`
-made by `bash .ci/run` in a fresh clone of commit ebfcc43 with an empty HOME.
+made by `bash .ci/run` in a fresh clone of commit 3e69383 (the circuit of commit
+5112c9c) with an empty HOME.
 meeda_core (the FDDA and its CMFB) is simulated as extracted from its layout
 (capacitance only). The bias bank and the gain network are hand-written
 netlists with estimated wire loads, and the sequencer is synthesised kit cells.
-Typ is the tt corner, and min and max span the corners that gave a figure.
+Typ is the tt corner, and min and max span the four corners.
 Offset, CMRR and PSRR come from the mismatch samples at tt.
 
 | Parameter | Bench | Min | Typ | Max | Unit | Specification |
 |---|---|---|---|---|---|---|
-| Closed-loop -3 dB bandwidth into 1 pF | ac | 3.52 | | 5.17 | MHz | at least 1.5 |
-| Input-referred offset, sigma of 100 samples | offset | | 0.31 | | mV | at most 1.5 |
-| Input-referred noise at 500 kHz | noise | 11.8 | | 15.8 | nV/rtHz | at most 20 |
-| THD, 20 mV peak at 100 kHz | thd | 0.031 | | 0.040 | % | at most 0.5 |
-| Gain after wake-up, 20 mV input | wakeup | 10.946 | 10.946 | 10.983 | V/V | 10.78 to 11.22 |
-| DC gain at input common mode 0.10 V | gain_cm | 10.84 | 10.84 | 10.89 | V/V | 10.78 to 11.22 (own row) |
-| DC gain at input common mode 0.40 V | gain_cm | 10.977 | | 11.030 | V/V | 10.78 to 11.22 (own row) |
-| Wake-up time, en to settled output | wakeup | 0.858 | 0.858 | 1.388 | us | at most 2 |
-| Active power | wakeup | | 0.656 | | mW | at most 0.8 at tt |
-| Power-down current, clock running | pdown | 0.029 | | 0.489 | uA | at most 1 |
-| Differential phase margin | stb | 74.9 | | 78.1 | deg | at least 60 |
-| Common-mode phase margin | stb | 51.7 | | 68.9 | deg | at least 45 |
-| Output common-mode error 1 us after start from a rail | startup | 6.0 | 6.0 | 15.4 | mV | at most 20 |
-| CMRR at 100 kHz, least of 30 samples | cmrr | 97.2 | | | dB | at least 60 (stretch) |
-| Input-referred PSRR at 100 kHz, least of 30 samples | psrr | 82.9 | | | dB | at least 45 (stretch) |
+| Closed-loop -3 dB bandwidth into 1 pF | ac | 3.60 | 5.03 | 5.28 | MHz | at least 1.5 |
+| Input-referred offset, sigma of 100 samples | offset | | 0.34 | | mV | at most 1.5 |
+| Input-referred noise at 500 kHz | noise | 11.8 | 13.4 | 15.8 | nV/rtHz | at most 20 |
+| THD, 20 mV peak at 100 kHz | thd | 0.029 | 0.032 | 0.038 | % | at most 0.5 |
+| Gain after wake-up, 20 mV input | wakeup | 10.946 | 10.946 | 10.982 | V/V | 10.78 to 11.22 |
+| DC gain at input common mode 0.10 V | gain_cm | 10.842 | 10.842 | 10.886 | V/V | 10.78 to 11.22 (own row) |
+| DC gain at input common mode 0.40 V | gain_cm | 10.975 | 10.987 | 11.030 | V/V | 10.78 to 11.22 (own row) |
+| DC gain at 0.10 V, ff, 1.32 V, -20 C | gain_cm | 10.801 | | | V/V | 10.78 to 11.22 (own row) |
+| DC gain at 0.40 V, ff, 1.08 V, 85 C | gain_cm | | | 11.160 | V/V | 10.78 to 11.22 (own row) |
+| Wake-up time, en to settled output | wakeup | 0.818 | 0.839 | 0.860 | us | at most 2 |
+| Active power | wakeup | 0.600 | 0.680 | 0.762 | mW | at most 0.8 at tt |
+| Power-down current, clock running | pdown | 0.017 | 0.032 | 0.492 | uA | at most 1 |
+| Differential phase margin | stb | 75.5 | 76.4 | 78.8 | deg | at least 60 |
+| Common-mode phase margin | stb | 50.7 | 62.1 | 68.2 | deg | at least 45 |
+| Output common-mode error 1 us after start from a rail | startup | 5.4 | 8.3 | 8.3 | mV | at most 20 |
+| CMRR at 100 kHz, least of 30 samples | cmrr | 94.5 | | | dB | at least 60 (stretch) |
+| Input-referred PSRR at 100 kHz, least of 30 samples | psrr | 85.0 | | | dB | at least 45 (stretch) |
 
-The worst corner is ss_hot for bandwidth and noise, ss_cold for the wake-up
-time and the start-up error, and ff_hot for the phase margins and the
-power-down current. In a single run on the extracted core
-(`signoff sim signoff/meeda.toml stb --corner ff_hot`) the DC loop gain at
-ff_hot is 48.0 dB. In `signoff run signoff/meeda_core.toml` the bandwidth of the
-core alone is at least 3.52 MHz, the worst LU.b distance 10.7 um and the least
-wide-metal spacing margin 0.66 um.
+The worst corner is ss_hot for bandwidth and noise, ff_hot for the wake-up
+time, the phase margins and the power-down current, and tt for the start-up
+error. In the same run the DC loop gain is 48.0 dB (differential) and 54.5 dB
+(common mode) at ff_hot, its lowest. In `signoff run signoff/meeda_core.toml`
+of the same CI run the bandwidth of the core alone is at least 3.60 MHz, the
+worst LU.b distance 8.63 um and the least wide-metal spacing margin 0.16 um.
 
 The gain at the input common-mode ends (gain_cm) is a row of our own, held to
-the specification's gain limits at 0.10 and 0.40 V. Every locked transistor row
-is met at every corner with the core extracted. The aims that are still missed
-(the release step and vcm current at wake-up, the power target of 0.6 mW at tt
-and the core's area) stand in `signoff/pending` with their cause, as do the
-crossing corners not yet run and the operating points that ngspice reaches
-only through its transient fallback.
+the specification's gain limits at 0.10 and 0.40 V, and at the two crossings
+where it came closest to them. Every locked transistor row is met at every
+corner with the core extracted, and no deck of the run needed ngspice's
+transient fallback to reach its operating point. The crossings of the
+specification's ranges (the Crossings document under `doc/`) meet every row
+that ran. The aims still missed (the power target of 0.6 mW at tt and the
+core's area) and the operating point that the decks' node sets do not reach
+at one crossing stand in `signoff/pending` with their cause, their best figure
+and the attempts made.
 
 ## Wake-up
 
@@ -104,21 +109,21 @@ Recorded runs document under `doc/`.
 | short_en low | 782 ns | 875 ns |
 | ready high | 1782 ns | 1875 ns |
 
-The times come from `signoff sim signoff/meeda.toml wakeup --corner tt` on the
-extracted core, with the circuit of commit COMMIT.
+The times come from the wakeup bench at tt in the CI run of commit 3e69383, on
+the extracted core.
 
 While bias_en is high and cmfb_en still low, stage 2 is held as a diode
 (transmission gates from each output to its stage-2 gate), so the outputs sit
 near vcm behind the shorts instead of rising with the stage-2 loads. In the
-wakeup runs of that commit the release step is 0.08 % (tt) to 0.47 % (ss_hot)
-of the final output, and the peak vcm current 23.9 uA (ss_hot) to 37.3 uA
-(tt), against the aims of 20 % and 40 uA.
+wakeup runs of that CI run the release step is 0.06 % (tt) to 0.49 % (ff_hot)
+of the final output, and the peak vcm current 12.9 uA (ss_hot) to 21.4 uA
+(tt), against the aims of 20 % and 40 uA. At the crossings it reaches
+30.7 uA (ff, 1.32 V, -20 C).
 
 ![Wake-up at tt, extracted core](doc/wakeup_tt.png)
 
-The plot is drawn by `doc/plot_wakeup.py` from the `wakeup.raw` of
-`signoff sim signoff/meeda.toml wakeup --corner tt` on the extracted core, with
-the circuit of commit ebfcc43.
+The plot is drawn by `doc/plot_wakeup.py` from the `wakeup.raw` of the wakeup
+bench at tt in the CI run of commit 3e69383, on the extracted core.
 
 ## Layout
 
@@ -177,11 +182,14 @@ by name, so it needs `--schematic`, and `--at incm=0.1` moves its input common
 mode. `benches/crossings.toml` adds the crossing corners for single runs
 (`signoff sim benches/crossings.toml ac --corner ff_hot_low`).
 
-The whole of `bash .ci/run` took 20 minutes (1221 s) of wall time on 8 cores
-for commit ebfcc43, with nothing else running. Both configurations ended
-SIGNOFF OPEN, with only the pending items open. The whole-circuit benches run
-with a 5 ns step limit, a current tolerance of 1 nA and a 1 TOhm shunt on every
-node, which adds under 1 nA to the power-down current.
+The whole of `bash .ci/run` took 8 minutes 47 seconds (527 s) of wall time on
+8 cores for commit 3e69383, in a fresh clone with an empty HOME and nothing
+else running. Both configurations ended SIGNOFF OPEN, with only the pending
+items open and the lock passing. The wake-up decks run with a 1 ns step limit
+and the power-down decks with 5 ns, with a current tolerance of 1 nA and a
+1 TOhm shunt on every node, which adds under 1 nA to the power-down current.
+`make crossings` runs the shortest benches once at the six crossing corners,
+outside CI.
 
 ## Layout of the repository
 
