@@ -413,7 +413,7 @@ outputs were settled and high by the same amount from either rail, so that
 was static error. A 2.7 % narrower feed centred it (-7.0 to 13.2 mV), but left
 the common-mode phase margin at ff_hot at 46.9 deg (stb). With l=6u the margin
 was 55.5 deg and the start from vdd at ss_cold had not settled at 1.1 us
-(-76 mV). We kept l=5u: 6.0, 15.4, 12.9 and 8.2 mV at tt, ss_cold, ss_hot and
+(-76 mV). l=5u stays: 6.0, 15.4, 12.9 and 8.2 mV at tt, ss_cold, ss_hot and
 ff_hot, and 51.7 deg at ff_hot.
 
 Operating points only through the transient fallback
