@@ -120,9 +120,9 @@ xmdpc2 pcb pcb vdd vdd sg13_lv_pmos w=6.5u l=4u ng=1 as=2.21p ad=2.21p ps=13.68u
 * a copy of the reference stack at 2.5 uA from vbq sets the NMOS cascode bias of the
 * boost sinks and of the main vbp feed, away from the reference itself
 xmqrb ncb vbq vdd vdd sg13_lv_pmos w=2.5u l=1u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
-* w=4u, a quarter of the cascodes' density, sets ncb about 80 mV lower than a 1 um device,
-* which splits the headroom between the cascodes (33 mV at ss_cold) and their sinks
-* (57 mV at ff_hot)
+* w=4u, a quarter of the cascodes' density, sets ncb 60 to 85 mV lower than a 1 um device,
+* which splits the headroom between the cascodes (32 mV at ss_cold) and their sinks
+* (55 mV at ff_hot)
 xmrcb ncb ncb nrb vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmrb nrb nrb vss vss sg13_lv_nmos w=1.5u l=2u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 

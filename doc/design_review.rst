@@ -75,7 +75,7 @@ before the first netlist, and no limit was eased.
      - Weak shorts of 3 to 20 kOhm, so the amplifier reaches its output
        behind them and the release is a small step.
      - wakeup bench, row wakeup, peak vcm current and release step printed.
-       In the sign-off run of 3e69383 the release step is 0.06 to 0.49 % and
+       In the sign-off run of 3e69383 (core extracted) the release step is 0.06 to 0.49 % and
        the peak vcm current 12.9 to 21.4 uA over the corners, and at most
        30.7 uA at the crossings (Crossings). After the crossings at 1.32 V
        and -20 C the shorts are 2.25 times weaker by W/L than their first

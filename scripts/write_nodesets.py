@@ -4,8 +4,9 @@ The ac and startup decks' runs at every corner are rerun up to their operating
 point (ngspice may reach it through its transient fallback here), every named net
 of the analog top is read back, and the values are written as .nodeset lines, one
 block for each supply. The corners that share a supply get the mean of their values.
-The crossing ss_cold_high is taken with the sign-off corners: with the values of
-ff_hot alone, the 1.32 V block led Newton astray there.
+The crossing ss_cold_high is taken with the sign-off corners into the 1.32 V mean.
+Neither that mean nor ff_hot's values alone lead Newton to the operating point
+there (the pending item op_fallback); the mean keeps ff_hot converging.
 
     signoff sim benches/crossings.toml ac startup --corner tt,ss_cold,ss_hot,ff_hot,ss_cold_high --out build/nodesets
     python3 scripts/write_nodesets.py build/nodesets
