@@ -24,9 +24,9 @@ vsn sn 0 0.24
 rsp sp inp 1k
 rsn sn inn 1k
 
-xcore vdd 0 inp inn fbp fbn outp outn outp outn vcm vbp vbpc vbn vbnc vbc bias_en cmfb_en meeda_core
-xbias vdd 0 iref bias_en vbp vbpc vbn vbnc vbc meeda_bias
-xgain vdd 0 outp outn fbp fbn vcm short_en meeda_gain
+xcore vdd 0 inp inn fbp fbn outp outn outp outn vcm vbp vbpc vbn vbnc bias_en cmfb_en meeda_core
+xbias vdd 0 iref bias_en vbp vbpc vbn vbnc meeda_bias
+xgain vdd 0 outp outn fbp fbn mid mid vcm inp inn vbp short_en cmfb_en meeda_gain
 cloadp outp 0 1.2p
 cloadn outn 0 1.2p
 

@@ -26,13 +26,14 @@ cloadn outn 0 1.2p
 .include $ROOT/benches/nodesets.sp
 
 * The model reports vds and vdss as magnitudes for both polarities, so vds - vdss
-* is the margin from saturation for PMOS as well. Switches, inverters, the catch
-* devices and the cmc replica are off in operation and left out.
+* is the margin from saturation for PMOS as well. Switches, inverters and the cmc
+* replica are off in operation and left out, and the centre-tap driver's sink works in
+* triode at low input common mode.
 .control
 op
 echo "outp $&v(outp) outn $&v(outn) x1 $&v(xamp.xcore.xfdda.x1) y1 $&v(xamp.xcore.xfdda.y1)"
 echo "sa $&v(xamp.xcore.xfdda.sa) sb $&v(xamp.xcore.xfdda.sb) cmc $&v(xamp.xcore.cmc)"
-echo "vbp $&v(xamp.vbp) vbpc $&v(xamp.vbpc) vbn $&v(xamp.vbn) vbnc $&v(xamp.vbnc) vbc $&v(xamp.vbc)"
+echo "vbp $&v(xamp.vbp) vbpc $&v(xamp.vbpc) vbn $&v(xamp.vbn) vbnc $&v(xamp.vbnc)"
 echo "device margin_mv id_ua gm_us"
 
 * tails
@@ -85,7 +86,7 @@ end
 
 * other PMOS
 let pmos_mv = 1e6
-foreach dev xcore.xfdda.xmpc1 xcore.xfdda.xmpc2 xcore.xfdda.xmtop1 xcore.xfdda.xmtop2 xcore.xfdda.xmlp1 xcore.xfdda.xmlp2 xcore.xfdda.xmln1 xcore.xfdda.xmln2 xcore.xcmfb.xmt1a xcore.xcmfb.xmt2a xcore.xcmfb.xmt1b xcore.xcmfb.xmt2b xcore.xcmfb.xmt1c xcore.xcmfb.xmt2c xcore.xcmfb.xmc1 xcore.xcmfb.xmc2 xbias.xmdp1 xbias.xmdp2 xbias.xmdp3 xbias.xmdp4 xbias.xmdpc xbias.xmpon xbias.xmpcn xbias.xmponc xbias.xmpoc xbias.xmpcc xbias.xmdc
+foreach dev xcore.xfdda.xmpc1 xcore.xfdda.xmpc2 xcore.xfdda.xmtop1 xcore.xfdda.xmtop2 xcore.xfdda.xmlp1 xcore.xfdda.xmlp2 xcore.xfdda.xmln1 xcore.xfdda.xmln2 xcore.xcmfb.xmt1a xcore.xcmfb.xmt2a xcore.xcmfb.xmt1b xcore.xcmfb.xmt2b xcore.xcmfb.xmt1c xcore.xcmfb.xmt2c xcore.xcmfb.xmc1 xcore.xcmfb.xmc2 xbias.xmdp1 xbias.xmdp2 xbias.xmdp3 xbias.xmdp4 xbias.xmdpc xbias.xmpon xbias.xmpcn xbias.xmponc xgain.xmkt xgain.xmkip xgain.xmkin xgain.xmkfp xgain.xmkfn
   let margin = 1000 * (@n.xamp.{$dev}.nsg13_lv_pmos[vds] - @n.xamp.{$dev}.nsg13_lv_pmos[vdss])
   let current = 1e6 * abs(@n.xamp.{$dev}.nsg13_lv_pmos[ids])
   let gm = 1e6 * abs(@n.xamp.{$dev}.nsg13_lv_pmos[gm])
@@ -97,7 +98,7 @@ end
 
 * other NMOS
 let nmos_mv = 1e6
-foreach dev xcore.xfdda.xmnc1 xcore.xfdda.xmnc2 xcore.xfdda.xm2p xcore.xfdda.xm2n xcore.xcmfb.xmcd1 xcore.xcmfb.xmcd2 xcore.xcmfb.xmcd3 xcore.xcmfb.xmcd4 xcore.xcmfb.xmcd5 xcore.xcmfb.xmcd6 xcore.xcmfb.xmrd1 xcore.xcmfb.xmrd2 xcore.xcmfb.xmrd3 xcore.xcmfb.xmrd4 xcore.xcmfb.xmrd5 xcore.xcmfb.xmrd6 xbias.xmrc xbias.xmr xbias.xmop1 xbias.xmop2 xbias.xmop3 xbias.xmop4 xbias.xmocp xbias.xmopc xbias.xmdn1 xbias.xmdn2 xbias.xmdnc1 xbias.xmdnc2 xbias.xmdnc3
+foreach dev xcore.xfdda.xmnc1 xcore.xfdda.xmnc2 xcore.xfdda.xm2p xcore.xfdda.xm2n xcore.xcmfb.xmcd1 xcore.xcmfb.xmcd2 xcore.xcmfb.xmcd3 xcore.xcmfb.xmcd4 xcore.xcmfb.xmcd5 xcore.xcmfb.xmcd6 xcore.xcmfb.xmrd1 xcore.xcmfb.xmrd2 xcore.xcmfb.xmrd3 xcore.xcmfb.xmrd4 xcore.xcmfb.xmrd5 xcore.xcmfb.xmrd6 xbias.xmrc xbias.xmr xbias.xmop1 xbias.xmop2 xbias.xmop3 xbias.xmop4 xbias.xmocp xbias.xmopc xbias.xmdn1 xbias.xmdn2 xbias.xmdnc1 xbias.xmdnc2 xbias.xmdnc3 xgain.xmkd xgain.xmkm
   let margin = 1000 * (@n.xamp.{$dev}.nsg13_lv_nmos[vds] - @n.xamp.{$dev}.nsg13_lv_nmos[vdss])
   let current = 1e6 * abs(@n.xamp.{$dev}.nsg13_lv_nmos[ids])
   let gm = 1e6 * abs(@n.xamp.{$dev}.nsg13_lv_nmos[gm])
@@ -113,8 +114,8 @@ let ib = abs(@n.xamp.xcore.xfdda.xmtb1.nsg13_lv_pmos[ids])
 let va_tail_a_v = ia / @n.xamp.xcore.xfdda.xmta1.nsg13_lv_pmos[gds]
 let va_tail_b_v = ib / @n.xamp.xcore.xfdda.xmtb1.nsg13_lv_pmos[gds]
 let va_tails_v = (v(xamp.xcore.xfdda.sb) - v(xamp.xcore.xfdda.sa)) * ib / (ia - ib)
-let catch_ua = 1e6 * (abs(@n.xamp.xcore.xfdda.xmcatch1.nsg13_lv_pmos[ids]) + abs(@n.xamp.xcore.xfdda.xmcatch2.nsg13_lv_pmos[ids]))
-echo "tail currents $&ia $&ib A, catch devices $&catch_ua uA"
+echo "tail currents $&ia $&ib A"
+echo "taps $&v(xamp.fbp) $&v(xamp.fbn), mid $&v(xamp.mid)"
 
 let margin_min_mv = tail_mv
 foreach group pair_a_mv pair_b_mv sink_mv pmos_mv nmos_mv

@@ -1,5 +1,5 @@
 * meeda_bias: cascode-mirror bias bank from the 2.5 uA reference, with start-up boost and power-down gating
-.subckt meeda_bias vdd vss iref bias_en vbp vbpc vbn vbnc vbc
+.subckt meeda_bias vdd vss iref bias_en vbp vbpc vbn vbnc
 
 * Control buffers
 xinvan off bias_en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -68,8 +68,6 @@ xmpon qn vbq vdd vdd sg13_lv_pmos w=9.73u l=1u ng=1 as=3.3082p ad=3.3082p ps=20.
 xmpcn vbn vbpc qn vdd sg13_lv_pmos w=19u l=0.5u ng=2 as=5.035p ad=5.035p ps=29.56u pd=29.56u
 * the vbnc stack sits near 0.75 V at ss_cold, so its source has no cascode
 xmponc vbnc vbq vdd vdd sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xmpoc qc vbq vdd vdd sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xmpcc vbc vbpc qc vdd sg13_lv_pmos w=19u l=0.5u ng=2 as=5.035p ad=5.035p ps=29.56u pd=29.56u
 
 * vbn diode, 2 sink units
 xmdn1 vbn vbn vss vss sg13_lv_nmos w=26u l=4u ng=4 as=5.915p ad=5.915p ps=34.32u pd=34.32u
@@ -80,13 +78,6 @@ xmdn2 vbn vbn vss vss sg13_lv_nmos w=26u l=4u ng=4 as=5.915p ad=5.915p ps=34.32u
 xmdnc1 na na vss vss sg13_lv_nmos w=26u l=4u ng=4 as=5.915p ad=5.915p ps=34.32u pd=34.32u
 xmdnc2 na na vss vss sg13_lv_nmos w=26u l=4u ng=4 as=5.915p ad=5.915p ps=34.32u pd=34.32u
 xmdnc3 vbnc vbnc na vss sg13_lv_nmos w=40u l=4u ng=5 as=8.8p ad=8.8p ps=50.2u pd=50.2u
-
-* Catch bias, a PMOS diode near 0.5 V that tracks the pair's threshold
-* well at its own source like pair B; the switch under it opens the path in power-down
-* w=32u holds vbc low enough that at ss_cold the catch devices take pair B's tail
-* before it leaves saturation. They then take about 0.5 uA from pair B at ff_hot.
-xmdc vbc nc nc vbc sg13_lv_pmos w=32u l=0.5u ng=4 as=7.28p ad=7.28p ps=41.82u pd=41.82u
-xmswc nc on vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Boost timer
 * A 2.5 uA copy of the reference charges 2.6 pF, so the boost lasts 500 to 600 ns and the
@@ -256,7 +247,6 @@ xmpup vbp on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 xmpupc2 pcb on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmpupc vbpc on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmpuq vbq on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmpuc vbc on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmpdn vbn off vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmpdnb nb off vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmpdcb ncb off vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -283,9 +273,7 @@ cwnq nq vss 5f
 cwsq sq vss 5f
 cwvbq vbq vss 10f
 cwqn qn vss 5f
-cwqc qc vss 5f
 cwna na vss 5f
-cwnc nc vss 3f
 cwnbp nbp vss 5f
 cwcbp cbp vss 5f
 cwbp bp vss 10f

@@ -1,5 +1,5 @@
 * meeda_fdda: two-stage FDDA, PMOS pairs crossed at the summing nodes
-.subckt meeda_fdda vdd vss vpp vpn vnp vnn outp outn cmc vbp vbpc vbn vbnc vbc bias_en cmfb_en
+.subckt meeda_fdda vdd vss vpp vpn vnp vnn outp outn cmc vbp vbpc vbn vbnc bias_en cmfb_en
 
 * Control buffer
 xinvn off bias_en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -54,13 +54,6 @@ xmb1c x2 vnp sb sb sg13_lv_pmos w=120u l=1u ng=12 as=24.3p ad=24.3p ps=134.9u pd
 xmb2c x1 vnn sb sb sg13_lv_pmos w=120u l=1u ng=12 as=24.3p ad=24.3p ps=134.9u pd=134.9u
 xmb2d x1 vnn sb sb sg13_lv_pmos w=120u l=1u ng=12 as=24.3p ad=24.3p ps=134.9u pd=134.9u
 xmb1d x2 vnp sb sb sg13_lv_pmos w=120u l=1u ng=12 as=24.3p ad=24.3p ps=134.9u pd=134.9u
-
-* Catch devices on pair B's common source, in the tails' well at vdd
-* They carry pair B's 80 uA tail into both sums when the taps go high. The well at vdd
-* raises their threshold while sb sits near 0.7 V, so that they take under 0.1 uA from
-* pair B at ff_hot, and its effect fades as sb rises toward vdd.
-xmcatch1 x1 vbc sb vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=4.24p ad=4.24p ps=25.06u pd=25.06u
-xmcatch2 x2 vbc sb vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=4.24p ad=4.24p ps=25.06u pd=25.06u
 
 * Folding sinks on vbn, 60 uA per side in 12 units of 5 uA, the vbn diode's unit
 * l=4u near an inversion coefficient of 1, for a saturation voltage of about 0.15 V at ff_hot

@@ -267,12 +267,12 @@ def arrangement(devices):
     pick = lambda pattern: units(devices, pattern)
     rows = []
 
-    # stage-2 loads, top sources, PMOS cascodes, catch devices and the CMFB pair
+    # stage-2 loads, top sources, PMOS cascodes and the CMFB pair
     rows.append(("P", pick(r"xfdda/xinvp|xfdda/xnhp\d|xfdda/xinvhp|xfdda/xmhp\w|xcmfb/xinvap")
                  + mirrored(pick(r"xfdda/xmlp\d") + pick(r"xfdda/xmtop1") + pick(r"xfdda/xmpc1")
-                            + pick(r"xfdda/xmcatch1") + pick(r"xcmfb/xmc1"),
+                            + pick(r"xcmfb/xmc1"),
                             pick(r"xfdda/xmln\d") + pick(r"xfdda/xmtop2") + pick(r"xfdda/xmpc2")
-                            + pick(r"xfdda/xmcatch2") + pick(r"xcmfb/xmc2"))
+                            + pick(r"xcmfb/xmc2"))
                  + pick(r"xcmfb/xinvbp|xcmfb/xmrsw")))
 
     # tails side by side, A and B alternating, the CMFB tail pairs in the middle of the shortest rows

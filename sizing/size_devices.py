@@ -28,7 +28,7 @@ TEMP_TABLE = 300.15
 CC = 2.5e-12
 BETA = 1 / 11
 VDD_TT = 1.2
-BIAS_BANK_UA = 60.0  # vbp diode, vbpc, vbn, vbnc and vbc generators
+BIAS_BANK_UA = 50.0  # vbp diode, vbpc, vbn and vbnc generators
 
 # Units. Each one is sized from a target at 27 C: a gm/ID, or the vbp diode's current
 # per square for the devices that share its gate, and rounded to whole fingers.
@@ -179,7 +179,7 @@ def main():
 
     # lines and their gate loads
     print("\nGate area on each bias line (um2) and its estimated load")
-    for line in ["vbp", "vbpc", "vbn", "vbnc", "cmc", "vbc"]:
+    for line in ["vbp", "vbpc", "vbn", "vbnc", "cmc"]:
         area = sum(micro(device["params"]["w"]) * micro(device["params"]["l"])
                    for device in devices if device["nodes"][1] == line)
         print(f"  {line:5s} {area:8.0f} um2  {area * GATE_CAP * 1e12:6.1f} pF")
@@ -229,6 +229,7 @@ def main():
         ("stage 1 top sources", 2 * 10.0),
         ("stage 2", 2 * 2 * 45.0),
         ("CMFB", 2 * 3 * 10.0),
+        ("centre-tap driver", 4.0),
     ]
     print("\nBranch currents at typical (uA)")
     for name, value in branches:

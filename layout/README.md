@@ -21,7 +21,7 @@ other's margins, with no further gap.
 
 | Group | Contents |
 |---|---|
-| PMOS loads | stage-2 loads, top sources, PMOS cascodes, catch devices, CMFB pair, small PMOS control devices |
+| PMOS loads | stage-2 loads, top sources, PMOS cascodes, CMFB pair, small PMOS control devices |
 | tails | the pair tails, A and B alternating, with the CMFB tail pairs and the replica source in the middle of the shortest rows |
 | pairs | pairs A and B in one 2-D common centroid over two rows, a shorted dummy at each end |
 | sinks | folding sinks, the two summing nodes interdigitated, dummies at the ends of every row |
@@ -38,9 +38,8 @@ down by a Metal5 strip, and each top plate by TopMetal1 onto a Metal5 island
 below the plate, then through a via stack onto its track.
 
 Each pair unit sits in its own n-well, tied with metal to its pair's common
-source. The CMFB pair devices have their own wells on their sources too, and
-the catch devices sit in wells on pair B's source. All other PMOS devices sit
-in wells at vdd. A dummy has every terminal on its supply, so LVS drops it.
+source. The CMFB pair devices have their own wells on their sources too. All
+other PMOS devices sit in wells at vdd. A dummy has every terminal on its supply, so LVS drops it.
 Its source and drain strips are tied up into its gate bar and on to the tap
 strip above, so a row whose only supply pins are on dummies (the pairs) needs
 no rail below it.
