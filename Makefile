@@ -33,12 +33,13 @@ layout-picture: layout
 # the crossing corners, one run each, outside sign-off; op probes devices by
 # name and so runs on the schematic
 CROSSINGS := ss_cold_high ff_hot_low ff_cold ss_hot_fast_passives ss_cold_fast_passives ff_hot_slow_passives
-CROSSING_BENCHES := ac gain_cm stb startup noise wakeup pdown
+CROSSING_BENCHES := ac gain_cm stb stb_track startup noise wakeup pdown
 
 crossings: build
 	status=0; \
 	for corner in $(CROSSINGS); do \
 		signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner -j 2 --out build/crossings/$$corner || status=1; \
+		signoff sim benches/crossings.toml startup --at incm=0.1 --corner $$corner --out build/crossings/$$corner-startup-low || status=1; \
 		signoff sim benches/crossings.toml op --schematic --corner $$corner --out build/crossings/$$corner-op || status=1; \
 	done; \
 	exit $$status

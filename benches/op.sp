@@ -98,7 +98,7 @@ end
 
 * other NMOS
 let nmos_mv = 1e6
-foreach dev xcore.xfdda.xmnc1 xcore.xfdda.xmnc2 xcore.xfdda.xm2p xcore.xfdda.xm2n xcore.xcmfb.xmcd1 xcore.xcmfb.xmcd2 xcore.xcmfb.xmcd3 xcore.xcmfb.xmcd4 xcore.xcmfb.xmcd5 xcore.xcmfb.xmcd6 xcore.xcmfb.xmrd1 xcore.xcmfb.xmrd2 xcore.xcmfb.xmrd3 xcore.xcmfb.xmrd4 xcore.xcmfb.xmrd5 xcore.xcmfb.xmrd6 xbias.xmrc xbias.xmr xbias.xmop1 xbias.xmop2 xbias.xmop3 xbias.xmop4 xbias.xmocp xbias.xmopc xbias.xmdn1 xbias.xmdn2 xbias.xmdnc1 xbias.xmdnc2 xbias.xmdnc3 xgain.xmkd xgain.xmkm
+foreach dev xcore.xfdda.xmnc1 xcore.xfdda.xmnc2 xcore.xfdda.xm2p xcore.xfdda.xm2n xcore.xcmfb.xmcd1 xcore.xcmfb.xmcd2 xcore.xcmfb.xmcd3 xcore.xcmfb.xmcd4 xcore.xcmfb.xmcd5 xcore.xcmfb.xmcd6 xcore.xcmfb.xmrd1 xcore.xcmfb.xmrd2 xcore.xcmfb.xmrd3 xcore.xcmfb.xmrd4 xcore.xcmfb.xmrd5 xcore.xcmfb.xmrd6 xbias.xmrc xbias.xmr xbias.xmop1 xbias.xmop2 xbias.xmop3 xbias.xmop4 xbias.xmocp xbias.xmopc xbias.xmdn1 xbias.xmdn2 xbias.xmdnc1 xbias.xmdnc2 xbias.xmdnc3
   let margin = 1000 * (@n.xamp.{$dev}.nsg13_lv_nmos[vds] - @n.xamp.{$dev}.nsg13_lv_nmos[vdss])
   let current = 1e6 * abs(@n.xamp.{$dev}.nsg13_lv_nmos[ids])
   let gm = 1e6 * abs(@n.xamp.{$dev}.nsg13_lv_nmos[gm])
@@ -106,6 +106,15 @@ foreach dev xcore.xfdda.xmnc1 xcore.xfdda.xmnc2 xcore.xfdda.xm2p xcore.xfdda.xm2
   if margin < nmos_mv
     let nmos_mv = margin
   end
+end
+
+* centre-tap driver's mirror, printed only: above vcm the driver idles and its mirror
+* output falls into triode by design
+foreach dev xgain.xmkd xgain.xmkm
+  let margin = 1000 * (@n.xamp.{$dev}.nsg13_lv_nmos[vds] - @n.xamp.{$dev}.nsg13_lv_nmos[vdss])
+  let current = 1e6 * abs(@n.xamp.{$dev}.nsg13_lv_nmos[ids])
+  let gm = 1e6 * abs(@n.xamp.{$dev}.nsg13_lv_nmos[gm])
+  echo "$dev $&margin $&current $&gm"
 end
 
 * Early voltage of the tails, each at its own drain voltage and between the two

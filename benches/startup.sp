@@ -17,8 +17,9 @@ rbias biasd bias_en 1k
 vcmfb cmfb_en 0 {vdd}
 vshort short_en 0 0
 
-* inputs at 0.25 V common mode through 1 kOhm each
-vincm incm 0 0.25
+* inputs at 0.25 V common mode through 1 kOhm each, moved with --at incm=0.1
+.param incm=0.25
+vincm incm 0 {incm}
 rsph incm inph 1k
 rsnh incm innh 1k
 rspl incm inpl 1k

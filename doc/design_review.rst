@@ -213,3 +213,81 @@ to 0.40 V sound, and R11 shows that it was not.
      - A gated DC gain at input common modes of 0.10 and 0.40 V at every
        corner (the same fix as R11).
      - gain_cm rows at every corner
+
+Third round, after the core was drawn
+=====================================
+
+The circuit with meeda_core drawn and extracted was reviewed against its own
+sign-off run, against mismatch samples of the gain_cm bench at tt and at two
+crossings, against op runs at the crossings and copies of the biaswake and
+pdown benches that wrote their waveforms, and by one reviewer who read the
+netlists and benches. R21 to R23 show rows met at nominal devices and missed
+across mismatch. Only R21 and R23 are fixed so far. The others stand open in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - With 30 mismatch samples of gain_cm the gain at 0.10 V input left
+       10.78 to 11.22 V/V in 7 samples at tt (least 10.680) and 9 at ff,
+       1.32 V, -20 C, and at 0.40 V in 12 at ff, 1.08 V, 85 C (greatest
+       11.323). R1 was a single 1 x 3.62 um rppd unit, and the gain sigma
+       was 0.64 %.
+     - serious
+     - Divider units of w=3u l=11.3u (gain sigma about 0.2 %). The nominal
+       gain at 0.10 V sat 1.3 to 1.8 % below the gain at 0.40 V because a
+       pair's gm/ID rises with its drain voltage and the two pairs sat at
+       different drain voltages (Design failures). The divider's centre tap
+       is now driven so that the taps sit at the input common mode whenever
+       it is below vcm, the catch devices are retired (R23), and a 38 Ohm trim
+       on each R2 centres the gain. The plan's fix of more DC loop gain was
+       not needed for the 0.7 % aim.
+     - rows gain_cm_low_mismatch, gain_cm_high_mismatch and gain_spread
+       (30 samples at tt and ff_hot), gain_cm_low and gain_cm_high at every
+       corner, the two crossing rows, track_stability; the crossings'
+       samples are recorded in the Crossings document
+   * - R22
+     - Over the offset bench's 100 samples at tt the output common mode sat
+       -11.8 mV from vcm on average with a sigma of 18 mV, so about a third
+       of the dice would miss the startup row's 20 mV.
+     - serious
+     - Open: a CMFB with DC gain or matched bias mirrors.
+     - not yet
+   * - R23
+     - The catch devices carried 0.52 uA at ff_hot and 1.60 uA at ff, 1.08 V,
+       85 C, taken from pair B, which raised the gain at 0.25 V from 10.98 to
+       11.12 V/V and made it follow the output common mode.
+     - serious
+     - The catch devices and their vbc bias are removed. With the taps held
+       near the input common mode by the centre-tap driver, pair B is no
+       longer cut off when the outputs start at a rail.
+     - startup row at every corner, gain rows above; startup at the
+       crossings recorded in the Crossings document
+   * - R24
+     - At ss_cold the start-up boost ends 212 ns after cmfb_en and 38 ns
+       before the shorts open, with the sinks 1.28 % off their final current
+       at cmfb_en.
+     - minor
+     - Open: end the boost before cmfb_en.
+     - not yet
+   * - R25
+     - Behind the shorts the outputs dip to 0.14 V and rise to 0.70 V at
+       ss_cold after bias_en, and rise to 0.66 V after en falls.
+     - minor
+     - Open: keep the outputs within about 100 mV of vcm at the mode
+       changes.
+     - not yet
+   * - R26
+     - gain_cm read its 0.40 V figure from a second sweep without checking
+       it, and vcm is an ideal source in every bench.
+     - minor
+     - Open: check the second sweep, feed vcm through a reference's output
+       impedance.
+     - not yet

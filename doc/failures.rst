@@ -703,3 +703,49 @@ ngspice's ``.if`` sees parameters only. The item stays in the pending list.
 In a run of the offset deck at ss_cold outside sign-off, 12 of 100 mismatch
 samples also went through the fallback; the sign-off run holds offset at tt,
 where none did.
+
+Gain at the low input common mode set by pair A's drain voltage
+---------------------------------------------------------------
+
+Across mismatch the gain at 0.10 V input left the specification's window in 7
+of 30 samples at tt (design review R21), because its nominal value already sat
+1.3 to 1.8 % below the gain at 0.40 V. At tt with 0.10 V input the op bench gave
+pair A a gm/ID of 24.01 /V against 24.42 /V for pair B, and a scratch sweep of the
+pair unit at a fixed 10 uA showed gm/ID rising steadily with drain voltage (24.04
+at 0.2 V, 24.42 at 0.45 V, 24.58 at 0.65 V, l=1u at 27 C), with no flat part to
+move into. The pairs share the summing nodes, so their drain voltages differ by
+the input common mode against vcm. Longer or wider pair units only cut the slope
+by about a third.
+
+Three ways round it were tried in a scratch copy
+(``signoff sim benches/crossings.toml gain_cm --schematic`` at the four corners
+and three crossings):
+
+1. Tails with a lower Early voltage, so that tail A's larger drain voltage at low
+   input would give back the lost gm. Tails of l=3u and of l=4u (the vbp diode's
+   own unit) raised the low end by 0.2 to 0.4 % only, and l=1u broke the mirror
+   ratio to vbp and gave 12.06 V/V.
+2. An ideal source holding mid, the divider's centre tap, at the input common
+   mode less a tenth of its distance to vcm, so that the taps sit at the input
+   common mode. The low end rose to 10.93 to 10.97 V/V, but the high end at
+   ff_hot went to 11.27 and at ff, 1.08 V, 85 C to 11.68 V/V: with the taps at
+   0.40 V the catch devices on pair B's source conducted.
+3. The same with the catch devices off (vbc at vdd): 10.93 to 10.98 V/V at both
+   ends everywhere, the rest being the finite loop gain.
+
+The fix is a small driver on mid in the gain network (the centre-tap driver), the
+catch devices retired, and a 38 Ohm trim on each R2 that centres the gain.
+
+First centre-tap driver too slow to break the start-up latch
+------------------------------------------------------------
+
+The first transistor driver ran its replica pairs at 1 uA of tail and a 1 pF
+Miller capacitor. At DC it held the taps within 2 to 5 mV of the input common
+mode, but with the catch devices gone the startup row read 427 mV at tt and
+701 mV at ss_hot from vdd (scratch copy, ``signoff sim benches/crossings.toml
+startup --schematic``). The sink's gate slewed at about 0.5 V/us, so the taps
+stayed near vdd for a microsecond, pair B was cut off and the outputs latched
+high as in design review R1. A 4 uA tail, a 0.49 pF capacitor and a sink twice as
+wide (40 um, about 200 uA with the outputs at vdd) brought the row to 2.1 to
+17.7 mV over the four corners and three crossings, with the driver's loop at 85
+to 88 degrees of phase margin (stb_track).
