@@ -26,7 +26,7 @@ rsn sn inn 1k
 
 xcore vdd 0 inp inn fbp fbn outp outn outp outn vcm vbp vbpc vbn vbnc bias_en cmfb_en meeda_core
 xbias vdd 0 iref bias_en vbp vbpc vbn vbnc meeda_bias
-xgain vdd 0 outp outn fbp fbn mid mid vcm inp inn vbp short_en cmfb_en meeda_gain
+xgain vdd 0 outp outn fbp fbn mid mid vcm inp inn vbp short_en bias_en cmfb_en meeda_gain
 cloadp outp 0 1.2p
 cloadn outn 0 1.2p
 

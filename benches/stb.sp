@@ -23,7 +23,7 @@ rsn incm inn 1k
 * the load and the core's own CMFB sense taps. Both loops are broken there.
 xcore vdd 0 inp inn fbp fbn ap an outp outn vcm vbp vbpc vbn vbnc bias_en cmfb_en meeda_core
 xbias vdd 0 iref bias_en vbp vbpc vbn vbnc meeda_bias
-xgain vdd 0 outp outn fbp fbn mid mid vcm inp inn vbp short_en cmfb_en meeda_gain
+xgain vdd 0 outp outn fbp fbn mid mid vcm inp inn vbp short_en bias_en cmfb_en meeda_gain
 
 * Tian probe, one per side, driven through an ideal balun as a differential or common-mode pair
 vprp ap outp dc 0 ac 0

@@ -23,7 +23,7 @@ rsn incm inn 1k
 * driver's output (drive) and the divider's centre tap (mid).
 xcore vdd 0 inp inn fbp fbn outp outn outp outn vcm vbp vbpc vbn vbnc bias_en cmfb_en meeda_core
 xbias vdd 0 iref bias_en vbp vbpc vbn vbnc meeda_bias
-xgain vdd 0 outp outn fbp fbn mid drive vcm inp inn vbp short_en cmfb_en meeda_gain
+xgain vdd 0 outp outn fbp fbn mid drive vcm inp inn vbp short_en bias_en cmfb_en meeda_gain
 
 * Tian probe
 vpr drive mid dc 0 ac 0

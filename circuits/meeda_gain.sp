@@ -1,5 +1,5 @@
 * meeda_gain: rppd feedback divider with a driven centre tap and weak output shorts to vcm
-.subckt meeda_gain vdd vss outp outn fbp fbn mid drive vcm inp inn vbp short_en cmfb_en
+.subckt meeda_gain vdd vss outp outn fbp fbn mid drive vcm inp inn vbp short_en bias_en cmfb_en
 
 * R2, positive side
 * rppd unit w=3u l=11.3u: 977 Ohm of body plus 23 Ohm of heads is 1.00 kOhm at typical. A single
@@ -62,21 +62,25 @@ xswnn  outn  shg      vcm vss sg13_lv_nmos w=0.3u l=1.5u ng=1 as=0.102p ad=0.102
 xswnp  outn  shbg     vcm vdd sg13_lv_pmos w=0.3u l=1.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * Centre-tap driver
-* The gain is 11 gmA/gmB, and a pair's gm/ID rises with its drain voltage by about 1 % per
-* 150 mV. The summing nodes are shared, so the pairs sit at drain voltages that differ by the
-* input common mode against vcm, and the gain at 0.10 V input came out 1.3 to 1.8 % below the
-* gain at 0.40 V. Driving mid so that the taps sit at the input common mode puts both pairs
-* at the same bias. A small PMOS replica of each pair compares the two common modes, and an
-* NMOS sink on mid closes the loop. It only sinks, so above vcm the taps stay at the output
-* common mode, where the two pairs already sit within 50 mV of each other.
-xmtin  stop  cmfb_en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmtip  stop  cmfb_en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* The gain follows the pairs' gm ratio, and a pair's gm/ID rises with its drain voltage.
+* Holding the taps at the input common mode puts both pairs at the same bias. Two small PMOS
+* replicas compare the two common modes, and an NMOS sink on mid closes the loop. It only
+* sinks, so above vcm the taps stay at the output common mode, within 50 mV of the input.
+* stop = not (bias_en and cmfb_en)
+* With cmfb_en high and the bias off, as in the startup bench, the driver's gate node floated
+* and the operating point at ss_cold converged only through the transient fallback.
+xmtn1  stop  cmfb_en nand vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmtn2  nand  bias_en vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmtp1  stop  cmfb_en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmtp2  stop  bias_en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmrin  run   stop  vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmrip  run   stop  vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * tail, 4 uA at the vbp diode's density, off with the CMFB
 xmkt   tail  vbp   vdd vdd sg13_lv_pmos w=16u l=4u ng=2 as=4.24p ad=4.24p ps=25.06u pd=25.06u
 xmks   common stop tail vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* holds the replicas' sources low while the driver is off, where they floated
+xmkcl  common stop vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * replicas at 1 uA, near the pairs' density; their offset of a few mV moves the gain by 0.01 %
 xmkip  sense inp   common common sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -105,6 +109,7 @@ cwshb  shb   vss 3f
 cwshg  shg   vss 2f
 cwshbg shbg  vss 2f
 cwstop stop  vss 2f
+cwnand nand  vss 1f
 cwrun  run   vss 3f
 cwtail tail  vss 2f
 cwcom  common vss 3f

@@ -291,3 +291,67 @@ across mismatch. Only R21 and R23 are fixed so far. The others stand open in
      - Open: check the second sweep, feed vcm through a reference's output
        impedance.
      - not yet
+
+Review of the centre-tap driver
+-------------------------------
+
+The fix of R21 changes the plan: the divider's centre tap is driven, and the
+catch devices of R1 are gone. One reviewer with no part in it got the
+specification, the plan, the earlier rounds and the change (commit 1dcb0c4),
+and ran its own copies of the benches on it: op, ac, stb, stb_track, gain_cm
+with mismatch samples at four corners, startup at both input common-mode ends
+and at crossings, one wakeup and one pdown run. The reviewer found the gain
+flat over 0.10 to 0.40 V (10.968 to 11.018 V/V over the corners), no step where
+the driver enters its idle range near vcm, every one of 120 mismatch samples
+between 10.930 and 11.092 V/V, and no latch from either rail at any corner run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R27
+     - At 0.10 V input the driver draws 44 to 48 uA from the outputs, stage 2
+       carries that much less, and the common-mode DC loop gain at ff_hot
+       falls from 53.6 to 46.8 dB. The static output common mode moves 6 to
+       9 mV lower, and a copy of the startup bench at 0.10 V read 22.5 mV at
+       ss, 1.32 V, -20 C and 21.4 mV at ff, 1.32 V, -20 C against 20 mV.
+     - serious
+     - Open, with R22: the CMFB's DC gain removes the static part. The
+       startup row is now also run at 0.10 V input.
+     - row startup_low_incm (20.5 mV at ss_cold, pending); the crossings
+       at 0.10 V in ``make crossings``
+   * - R28
+     - The driver follows the input common mode at 100 kHz, so the R1
+       mismatch between the sides turns it into a differential tap signal.
+       CMRR at tt over 30 samples is 60.45 dB at least against the 60 dB
+       stretch row (median 69.9 dB), against 78.6 dB least at 0.40 V input
+       where the driver idles.
+     - minor
+     - None yet. A low-pass in front of the input replicas would keep the
+       driver to DC. The stretch row is met and gates nothing.
+     - stretch row cmrr
+   * - R29
+     - The differential DC loop gain at 0.10 V input is 43.7 to 46.8 dB at
+       ff_hot, ff, 1.08 V, 85 C and ss_hot, below the 48 dB of R12.
+     - minor
+     - Open. The gain rows hold with it.
+     - gain rows; listed in ``signoff/pending``
+   * - R30
+     - stb_track gives no figure at ss, 1.32 V, -20 C (no operating point),
+       and the crossings did not run it.
+     - minor
+     - stb_track joined the crossings; the crossing stays in the pending
+       item on operating points.
+     - ``make crossings``
+   * - R31
+     - The op bench's least margin read -95 and -147 mV at 0.40 V input, set
+       by the driver's mirror, which is in triode by design while the driver
+       idles.
+     - minor
+     - The driver's mirror is printed but left out of the least margin.
+     - op bench

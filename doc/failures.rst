@@ -749,3 +749,31 @@ high as in design review R1. A 4 uA tail, a 0.49 pF capacitor and a sink twice a
 wide (40 um, about 200 uA with the outputs at vdd) brought the row to 2.1 to
 17.7 mV over the four corners and three crossings, with the driver's loop at 85
 to 88 degrees of phase margin (stb_track).
+
+Start-up operating point with the driver unbiased
+-------------------------------------------------
+
+The startup deck holds cmfb_en high from the start, so the first centre-tap
+driver was enabled while the bias was still off. Its gate node and the replicas'
+common source then floated, and in ``signoff run signoff/meeda.toml`` the
+startup deck at ss_cold reached its operating point only through the transient
+fallback, which ignores ``.ic``: the copy meant to start from vdd started at
+0.08 V and the row read a meaningless 3.9 mV. The driver now runs only while
+bias_en and cmfb_en are both high, and its replicas' common source is pulled to
+vss while it is off. The startup deck's node sets no longer set the inputs,
+since the deck also runs at 0.10 V input. The start from vdd at ss_cold then
+converges directly at both input common modes
+(``signoff sim signoff/meeda.toml startup --corner ss_cold``).
+
+Planted pair-B fault left no tone at ss_hot
+-------------------------------------------
+
+With the centre-tap driver in place, the planted fault that crosses pair B's
+drains still latched the outputs, and the THD bench read 62.7, 88.3 and 15.4 %
+at tt, ss_cold and ff_hot, but at ss_hot the outputs stayed pinned and the THD
+measurement found no tone at 100 kHz (fundamental 34 uV). A run that gives no
+value is not a catch, so the fault stopped counting. The DC sweep of gain_cm
+settles on the unstable balance with the sign turned, -11.07 to -11.12 V/V at
+all four corners (a scratch clone with the patch applied,
+``signoff sim signoff/meeda.toml gain_cm``), so the fault is now aimed at the
+gain_cm_low row, a short bench.

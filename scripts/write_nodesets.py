@@ -27,8 +27,9 @@ SUBCIRCUITS = ("xcore", "xbias", "xgain")
 # instances and the top-level nets worth setting
 DECKS = {
     "ac": ("op", ("xamp",), ("iref", "inp", "inn", "outp", "outn")),
-    # the transient's first point, with the outputs held by the deck's .ic
-    "startup": ("tran 0.1n 0.1n", ("xhigh", "xlow"), ("irefh", "irefl", "inph", "innh", "inpl", "innl")),
+    # the transient's first point, with the outputs held by the deck's .ic; the inputs are
+    # left out, because the deck also runs at another input common mode
+    "startup": ("tran 0.1n 0.1n", ("xhigh", "xlow"), ("irefh", "irefl")),
 }
 
 
@@ -125,6 +126,9 @@ def write(path, title, by_supply, bench):
 def by_supply(runs, deck_name):
     corners = defaultdict(list)
     for run_dir in sorted((runs / "spec" / deck_name).iterdir()):
+        # rows moved to another input common mode run in folders of their own
+        if "_incm_" in run_dir.name:
+            continue
         vdd, values = operating_point(run_dir, (runs / "spice").resolve(), deck_name)
         # The transient fallback ignores .ic: at ss_cold it started the startup deck's
         # high copy near 0.1 V. Such a point is left out.

@@ -5,7 +5,8 @@ of a duty-cycled zero-IF receiver, on IHP SG13G2. It is a fully differential
 difference amplifier (FDDA) closed by an rppd divider at R2/R1 = 10, so its gain
 is 11 V/V. The input pair sees only the mixer's differential signal, and the
 feedback pair sees the divider taps, so the mixer's output common mode need not
-match ours. Between receive slots the amplifier is powered down with its outputs
+match ours. The divider's centre tap is driven so that the taps sit at the
+input common mode, which keeps the two pairs at the same bias. Between receive slots the amplifier is powered down with its outputs
 held at vcm, and a small sequencer brings it back in a fixed order within 2 us.
 
 ```
@@ -15,8 +16,9 @@ held at vcm, and a small sequencer brings it back in a fixed order within 2 us.
               |      stage 2: NMOS common source per side, Miller cmim with rppd nulling  |---|-+-> outn
               | vnp <-- fbp -+                                                             |   | |
               | vnn <-- fbn -|--- meeda_gain: outp-R2-fbp-R1-mid-R1-fbn-R2-outn (rppd)  <---+-+
+              |              |    mid driven to the input common mode below vcm          |
               |      cmc <---|--- meeda_cmfb: rhigh average of outp/outn against vcm   <---+-+
-              |  vbp vbpc vbn vbnc vbc <-- meeda_bias: 2.5 uA at iref, mirrors, gating    |
+              |  vbp vbpc vbn vbnc <-- meeda_bias: 2.5 uA at iref, mirrors, gating        |
   vcm ------->|                                                                            |
   iref ------>|                                                                            |
               +--------------------^------------------^------------------^-----------------+
@@ -214,14 +216,27 @@ netlists.
 
 - The loop balances the two pairs' currents, not their voltages, so the gain
   is 11 gmA/gmB. Both pairs use the same units, and their tails are l=7u units
-  placed side by side, so that the gain holds at input common modes of 0.10
-  and 0.40 V.
+  placed side by side. A pair's gm/ID still rises with its drain voltage, by
+  about 1 % per 150 mV, and the two pairs share the summing nodes. With the
+  feedback pair at vcm and the input pair at 0.10 V their drain voltages
+  differed by 0.25 V, and the gain there came out 1.3 to 1.8 % low.
+- The centre-tap driver in meeda_gain therefore pulls the divider's centre tap
+  (mid) down until the taps sit at the input common mode. It compares two
+  small PMOS replicas, one pair on the inputs and one on the taps, and sinks
+  up to 45 uA from mid, which the outputs supply through the divider. It only
+  sinks, so with the input above vcm it idles and the taps sit at the output
+  common mode, within 50 mV of the input. It runs while cmfb_en is high.
+- The divider units are 3 x 11.3 um rppd (about 0.2 % of gain sigma), and a
+  38 Ohm segment on each R2 centres the gain, which the finite loop gain
+  leaves 0.2 to 0.7 % low over the corners.
 - The folding sinks run near an inversion coefficient of 1, so that the
   summing nodes sit near 0.19 V at ff_hot and pair A stays saturated with its
   input at 0.10 V.
-- When the outputs start high the divider cuts pair B off. Two catch PMOS on
-  pair B's common source then carry its tail current into both summing nodes,
-  so the folded common-mode current stays put.
+- When the outputs start at a rail, the centre-tap driver holds the taps near
+  the input common mode, so pair B is not cut off and the outputs cannot
+  latch there. The catch devices that did this job in earlier revisions took
+  current from pair B in operation and moved the gain (design review R23), so
+  they are gone.
 - The common-mode loop has a feedback factor of 1, so the CMFB pair is
   degenerated to keep its crossover below 3 MHz. Its sense taps (senp, senn)
   are ports of meeda_core, joined to the outputs in the analog top, so that the
