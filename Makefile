@@ -39,7 +39,6 @@ crossings: build
 	status=0; \
 	for corner in $(CROSSINGS); do \
 		signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner -j 2 --out build/crossings/$$corner || status=1; \
-		signoff sim benches/crossings.toml startup --at incm=0.1 --corner $$corner --out build/crossings/$$corner-startup-low || status=1; \
 		signoff sim benches/crossings.toml op --schematic --corner $$corner --out build/crossings/$$corner-op || status=1; \
 	done; \
 	exit $$status

@@ -108,8 +108,8 @@ foreach dev xcore.xfdda.xmnc1 xcore.xfdda.xmnc2 xcore.xfdda.xm2p xcore.xfdda.xm2
   end
 end
 
-* centre-tap driver's mirror, printed only: above vcm the driver idles and its mirror
-* output falls into triode by design
+* centre-tap driver's mirror, printed only: its output sits wherever the loop puts the
+* sink's gate, inside triode at the fast corners and whenever the input is above vcm
 foreach dev xgain.xmkd xgain.xmkm
   let margin = 1000 * (@n.xamp.{$dev}.nsg13_lv_nmos[vds] - @n.xamp.{$dev}.nsg13_lv_nmos[vdss])
   let current = 1e6 * abs(@n.xamp.{$dev}.nsg13_lv_nmos[ids])

@@ -66,6 +66,7 @@ xswnp  outn  shbg     vcm vdd sg13_lv_pmos w=0.3u l=1.5u ng=1 as=0.102p ad=0.102
 * Holding the taps at the input common mode puts both pairs at the same bias. Two small PMOS
 * replicas compare the two common modes, and an NMOS sink on mid closes the loop. It only
 * sinks, so above vcm the taps stay at the output common mode, within 50 mV of the input.
+
 * stop = not (bias_en and cmfb_en)
 * With cmfb_en high and the bias off, as in the startup bench, the driver's gate node floated
 * and the operating point at ss_cold converged only through the transient fallback.
@@ -76,7 +77,7 @@ xmtp2  stop  bias_en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p 
 xmrin  run   stop  vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmrip  run   stop  vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* tail, 4 uA at the vbp diode's density, off with the CMFB
+* tail, 4 uA at the vbp diode's density, running with the CMFB
 xmkt   tail  vbp   vdd vdd sg13_lv_pmos w=16u l=4u ng=2 as=4.24p ad=4.24p ps=25.06u pd=25.06u
 xmks   common stop tail vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * holds the replicas' sources low while the driver is off, where they floated

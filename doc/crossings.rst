@@ -5,78 +5,131 @@ The corners of the sign-off run are the ends of each range taken together. The
 crossings below take them apart: slow transistors with a high supply, fast
 ones with a low supply, and the passives against the transistors. Their
 corners are in ``benches/crossings.toml``. Each was run once, outside CI, on
-the circuit of commit 5112c9c with meeda_core extracted, by ``make crossings``,
-which runs
+the circuit of commit 47c8d9a (the centre-tap driver, catch devices removed)
+with meeda_core extracted, by the commands of ``make crossings``:
 
-``signoff sim benches/crossings.toml ac gain_cm stb startup noise wakeup pdown --corner CORNER``
+``signoff sim benches/crossings.toml ac gain_cm stb stb_track startup noise wakeup pdown --corner CORNER -j 2``
 
 and ``signoff sim benches/crossings.toml op --schematic --corner CORNER`` (the
-op bench probes devices by name, so it runs on the schematic core). The input
-common-mode ends (0.10 and 0.40 V) are the gain_cm bench itself.
+op bench probes devices by name, so it runs on the schematic core). The first
+command also runs the rows of the sign-off configuration that move a bench,
+so each crossing got the startup bench at 0.10 V input and 30 mismatch samples
+of gain_cm. The input common-mode ends (0.10 and 0.40 V) are the gain_cm bench
+itself.
 
 Small-signal and DC benches
 ---------------------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 11 16 15 15 10 10 11
+   :widths: 20 9 12 11 11 10 11 9 10
 
    * - Corner
      - Bandwidth (ac)
      - Gain at 0.10 / 0.40 V (gain_cm)
      - DC loop gain dm / cm (stb)
      - Phase margin dm / cm (stb)
-     - Start-up error (startup)
+     - Driver phase margin (stb_track)
+     - Start-up error at 0.25 / 0.10 V (startup)
      - Noise at 500 kHz (noise)
      - Least saturation margin (op)
    * - ss, 1.32 V, -20 C, slow passives (ss_cold_high)
-     - 5.38 MHz
-     - 10.829 / 10.996 V/V
-     - no operating point (see below)
-     - no operating point (see below)
-     - 14.5 mV
-     - 11.7 nV/rtHz
-     - 98.0 mV
+     - 5.34 MHz
+     - 11.009 / 11.034 V/V
+     - 53.7 / 47.1 dB
+     - 77.3 / 72.2 deg
+     - 85.1 deg (fallback)
+     - 16.6 / 22.5 mV
+     - no operating point
+     - 100.1 mV
    * - ff, 1.08 V, 85 C, fast passives (ff_hot_low)
-     - 4.56 MHz
-     - 10.997 / 11.160 V/V
-     - 47.8 / 54.6 dB
-     - 75.7 / 50.6 deg
-     - 1.5 mV
+     - 4.59 MHz
+     - 10.966 / 11.000 V/V
+     - 47.1 / 48.0 dB
+     - 75.4 / 53.3 deg
+     - 88.3 deg
+     - 2.9 / 6.2 mV
      - 15.4 nV/rtHz
      - 15.4 mV (vbn diode)
    * - ff, 1.32 V, -20 C, fast passives (ff_cold)
-     - 7.08 MHz
-     - 10.801 / 10.999 V/V
-     - 52.6 / 55.8 dB
-     - 73.2 / 59.1 deg
-     - 16.7 mV
+     - 7.00 MHz
+     - 11.002 / 11.035 V/V
+     - 51.9 / 49.0 dB
+     - 73.1 / 62.0 deg
+     - 84.9 deg
+     - 17.8 / 21.4 mV
      - 11.4 nV/rtHz
-     - 106.5 mV
+     - 108.3 mV
    * - ss, 1.08 V, 85 C, fast passives (ss_hot_fast_passives)
-     - 4.63 MHz
-     - 10.881 / 10.984 V/V
-     - 48.4 / 55.4 dB
-     - 75.5 / 49.4 deg
-     - 1.9 mV
+     - 4.58 MHz
+     - 10.977 / 10.995 V/V
+     - 47.7 / 48.6 dB
+     - 75.4 / 53.2 deg
+     - 88.4 deg
+     - 0.3 / 4.2 mV
      - 15.6 nV/rtHz
      - 82.8 mV
    * - ss, 1.08 V, -20 C, fast passives (ss_cold_fast_passives)
-     - 6.90 MHz
-     - 10.856 / 10.972 V/V
-     - 53.1 / 57.0 dB
-     - 73.5 / 57.6 deg
-     - 6.9 mV
+     - 6.83 MHz
+     - 11.003 / 11.010 V/V
+     - 52.2 / 49.7 dB
+     - 73.3 / 60.8 deg
+     - 85.1 deg
+     - 3.5 / 10.6 mV
      - 11.6 nV/rtHz
      - 32.2 mV
    * - ff, 1.32 V, 85 C, slow passives (ff_hot_slow_passives)
-     - 3.66 MHz
-     - 10.861 / 11.029 V/V
-     - 49.0 / 51.1 dB
-     - 78.7 / 63.8 deg
-     - 6.6 mV
-     - 15.5 nV/rtHz
+     - 3.64 MHz
+     - 10.981 / 11.014 V/V
+     - 48.5 / 45.7 dB
+     - 78.6 / 66.3 deg
+     - 87.6 deg
+     - 7.7 / 11.0 mV
+     - 15.6 nV/rtHz
      - 15.7 mV (vbn diode)
+
+Gain across mismatch
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 22 18 18 12
+
+   * - Corner
+     - Samples
+     - Gain at 0.10 V
+     - Gain at 0.40 V
+     - Sigma at 0.10 V
+   * - ss_cold_high
+     - 27 of 30 (3 found no operating point)
+     - 10.955 to 11.062
+     - 10.982 to 11.076
+     - 0.19 %
+   * - ff_hot_low
+     - 30
+     - 10.912 to 11.016
+     - 10.945 to 11.050
+     - 0.20 %
+   * - ff_cold
+     - 30
+     - 10.948 to 11.054
+     - 10.982 to 11.087
+     - 0.20 %
+   * - ss_hot_fast_passives
+     - 30
+     - 10.923 to 11.029
+     - 10.941 to 11.048
+     - 0.20 %
+   * - ss_cold_fast_passives
+     - 30
+     - 10.949 to 11.055
+     - 10.954 to 11.065
+     - 0.20 %
+   * - ff_hot_slow_passives
+     - 30
+     - 10.927 to 11.034
+     - 10.960 to 11.062
+     - 0.20 %
 
 Whole-circuit benches
 ---------------------
@@ -93,78 +146,79 @@ Whole-circuit benches
      - Release step
      - Power-down current (pdown)
    * - ss_cold_high
-     - 0.830 us
-     - 10.944 V/V
-     - 0.751 mW
-     - 26.9 uA
-     - 0.33 %
-     - 0.018 uA
+     - 0.835 us
+     - 11.015 V/V
+     - 0.744 mW
+     - 24.8 uA
+     - 0.16 %
+     - 0.017 uA
    * - ff_hot_low
-     - 0.850 us
-     - 11.116 V/V
-     - 0.611 mW
-     - 15.6 uA
-     - 0.68 %
-     - 0.421 uA
+     - 0.833 us
+     - 10.990 V/V
+     - 0.605 mW
+     - 14.2 uA
+     - 0.12 %
+     - 0.439 uA
    * - ff_cold
-     - 0.832 us
-     - 10.935 V/V
-     - 0.759 mW
-     - 30.7 uA
-     - 0.30 %
+     - 0.835 us
+     - 11.011 V/V
+     - 0.752 mW
+     - 28.0 uA
+     - 0.13 %
      - 0.041 uA
    * - ss_hot_fast_passives
-     - 0.823 us
-     - 10.965 V/V
-     - 0.604 mW
-     - 12.6 uA
-     - 0.41 %
+     - 0.818 us
+     - 10.992 V/V
+     - 0.598 mW
+     - 11.5 uA
+     - 0.13 %
      - 0.045 uA
    * - ss_cold_fast_passives
-     - 0.814 us
-     - 10.955 V/V
-     - 0.600 mW
-     - 13.1 uA
-     - 0.05 %
-     - 0.018 uA
+     - 0.817 us
+     - 11.011 V/V
+     - 0.594 mW
+     - 12.3 uA
+     - 0.06 %
+     - 0.017 uA
    * - ff_hot_slow_passives
-     - 0.834 us
-     - 10.981 V/V
-     - 0.762 mW
-     - 19.8 uA
-     - 0.44 %
-     - 0.491 uA
+     - 0.840 us
+     - 10.997 V/V
+     - 0.755 mW
+     - 17.8 uA
+     - 0.49 %
+     - stopped at 438 ns
 
 What the crossings showed
 -------------------------
 
-Every figure that ran meets its row, and the whole-circuit figures meet the
-plan's aims (release step within 20 %, peak vcm current at most 40 uA). Two
-crossings were mended before this run, and their notes are in the Design
-failures document: the main vbp cascode sat inside triode at the ss corners
-("Main vbp cascode inside triode at the ss corners"), and the vcm current at
-wake-up read 50.5 uA at ff_cold and 47.0 uA at ss_cold_high ("vcm current at
-wake-up at the cold, high-supply crossings").
+The gain holds within 0.4 % of 11 V/V at both input common-mode ends at every
+crossing, and every mismatch sample that ran lies between 10.912 and 11.087
+V/V. Before the centre-tap driver the gain at 0.10 V sat at 10.801 V/V at
+ff_cold and the gain at 0.40 V at 11.160 V/V at ff_hot_low, and the sign-off
+configuration still holds both crossings as rows of their own
+(gain_cm_low_ff_cold and gain_cm_high_ff_low).
 
-The gain at 0.10 V input is closest to its limit at ff_cold (10.801 against
-10.78), and the gain at 0.40 V at ff_hot_low (11.160 against 11.22). No
-sign-off corner covers either, so both are kept as rows of the sign-off
-configuration (gain_cm_low_ff_cold and gain_cm_high_ff_low, ff_hot moved to
--20 C and to 1.08 V).
+Two figures miss. The start-up error at 0.10 V input reads 22.5 mV at
+ss_cold_high and 21.4 mV at ff_cold against the 20 mV of the start-up row, and
+both are static errors (the starts from the two rails agree within about 2 mV). The
+driver takes up to 48 uA from the outputs at that input, and the CMFB, with
+little DC gain, lets the output common mode fall 6 to 9 mV. The same row of our
+own reads 20.5 mV at ss_cold in the CI run of 47c8d9a. It stands in the
+pending list until the CMFB gets DC gain (design review R22 and R27). At
+ff_hot_slow_passives the pdown transient stopped at 438 ns, at a clock edge
+during the wake-up that precedes power-down ("timestep too small", trouble
+with node en), so the power-down current there was not measured. It read
+0.491 uA there on the circuit of commit 5112c9c, and 0.509 uA at the ff_hot
+sign-off corner in the CI run of 47c8d9a. That run is listed as pending too.
 
 The least saturation margin at ff_hot_low and ff_hot_slow_passives is 15 to
 18 mV, in the vbn diode (xmdn1), the CMFB's replica diodes (xmrd) and its cmc
 devices (xmcd), all long sink units in weak inversion at their nominal
-current. The same devices hold the least margin at the ff_hot sign-off corner
-(15.7 mV, ``signoff sim signoff/meeda.toml op --schematic --corner ff_hot``),
-where every row is met.
+current, as on the earlier circuit.
 
-At ss_cold_high the decks' node sets for 1.32 V, the mean of ff_hot and
-ss_cold_high, did not lead Newton to the operating point. ac, noise and
-gain_cm reached it through ngspice's transient fallback, and in stb the
-fallback failed too, so the stb bench gave no figure there. In a scratch copy
-of that stb run with the node sets for 1.08 V in their place, the operating
-point converged at once, with a DC loop gain of 54.2 / 53.1 dB and phase
-margins of 77.5 / 69.3 deg (dm / cm). The circuit has its operating point
-there; the decks' node sets do not reach it, and that stands in the pending
-list under op_fallback.
+At ss_cold_high the decks' node sets for 1.32 V (the mean of ff_hot and
+ss_cold_high) now lead ac, stb, startup, wakeup and pdown straight to the
+operating point. stb_track and gain_cm reached it only through ngspice's
+transient fallback, 3 of the 30 gain_cm mismatch samples found none, and the
+noise deck found none either, so noise has no figure there. That stands in the
+pending list under op_fallback.

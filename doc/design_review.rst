@@ -75,9 +75,9 @@ before the first netlist, and no limit was eased.
      - Weak shorts of 3 to 20 kOhm, so the amplifier reaches its output
        behind them and the release is a small step.
      - wakeup bench, row wakeup, peak vcm current and release step printed.
-       In the sign-off run of 3e69383 (core extracted) the release step is 0.06 to 0.49 % and
-       the peak vcm current 12.9 to 21.4 uA over the corners, and at most
-       30.7 uA at the crossings (Crossings). After the crossings at 1.32 V
+       In the CI run of 47c8d9a (core extracted) the release step is 0.13 to
+       0.51 % and the peak vcm current 11.8 to 19.5 uA over the corners, and
+       at most 28.0 uA at the crossings (Crossings). After the crossings at 1.32 V
        and -20 C the shorts are 2.25 times weaker by W/L than their first
        sizing of 10 to 26 kOhm (scaled, not measured), noted among the
        design failures
@@ -345,8 +345,9 @@ between 10.930 and 11.092 V/V, and no latch from either rail at any corner run.
      - stb_track gives no figure at ss, 1.32 V, -20 C (no operating point),
        and the crossings did not run it.
      - minor
-     - stb_track joined the crossings; the crossing stays in the pending
-       item on operating points.
+     - stb_track joined the crossings. At ss, 1.32 V, -20 C it reached its
+       operating point there only through the fallback (85.1 deg), and the
+       crossing stays in the pending item on operating points.
      - ``make crossings``
    * - R31
      - The op bench's least margin read -95 and -147 mV at 0.40 V input, set

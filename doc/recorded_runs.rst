@@ -2,17 +2,17 @@ Recorded runs
 =============
 
 These runs check the wake-up sequencer and the bias bank outside the rows of
-the sign-off configuration. Each was run once at commit 5112c9c, one thread,
-with meeda_core extracted from its layout, the bias bank and gain network as
-hand-written netlists with estimated wire loads, and the sequencer as
-synthesised kit cells. None of them is part of CI.
+the sign-off configuration. Each was run once on the circuit of commit 47c8d9a,
+one thread a run, with meeda_core extracted from its layout, the bias bank and
+gain network as hand-written netlists with estimated wire loads, and the
+sequencer as synthesised kit cells. None of them is part of CI.
 
 Wake-up timing is given in ns after the enable edge, in the order bias_en,
 cmfb_en, short_en low, ready. The timed run for comparison is the wakeup
-bench at tt in the sign-off run of commit 3e69383, on the same circuit:
-157, 532, 782, 1782 ns, wake-up 0.839 us, gain 10.946 V/V, output common mode
-345.9 mV and vcm current 1.24 uA just before the shorts open, release step
-0.060 % of the final output, peak vcm current 21.4 uA.
+bench at tt in the CI run of commit 47c8d9a, on the same circuit:
+157, 532, 782, 1782 ns, wake-up 0.835 us, gain 11.005 V/V, output common mode
+343.5 mV and vcm current 1.45 uA just before the shorts open, release step
+0.166 % of the final output, peak vcm current 19.5 uA.
 
 .. list-table::
    :header-rows: 1
@@ -25,28 +25,28 @@ bench at tt in the sign-off run of commit 3e69383, on the same circuit:
      - ``signoff sim signoff/meeda.toml wakeup_hazard --corner tt``
      - en rises 3 ns after an edge. The first flop misses that edge and the
        second flop resolves it cleanly: order 248, 623, 873, 1873 ns, one
-       clock later than the timed run. Wake-up 0.929 us, gain 10.946 V/V,
-       output common mode 345.9 mV and vcm current 1.24 uA before the shorts
-       open, release step 0.060 %, peak vcm current 21.4 uA, the same as the
+       clock later than the timed run. Wake-up 0.925 us, gain 11.005 V/V,
+       output common mode 343.5 mV and vcm current 1.45 uA before the shorts
+       open, release step 0.166 %, peak vcm current 19.5 uA, the same as the
        timed run apart from the one clock.
    * - Power-down with clock edges slowed to 2 ns (10 to 90 %)
      - ``signoff sim signoff/meeda.toml pdown_slow --corner ff_hot``
-     - 0.492 uA, against 0.492 uA with 1 ns edges (pdown bench at ff_hot in
-       the sign-off run of 3e69383, on the same circuit). The first cut rose
+     - 0.510 uA, against 0.509 uA with 1 ns edges (pdown bench at ff_hot in
+       the CI run of 47c8d9a, on the same circuit). The first cut rose
        from 0.77 to 1.00 uA when the clock edges slowed.
    * - en falling during the sequence and rising again
      - ``signoff sim signoff/meeda.toml wakeup_toggle --corner tt``
      - en falls at 1100 ns, after cmfb_en and with the boost still on, and
-       rises again 60 ns later. bias_en and cmfb_en fall to 3.4 and 2.5 uV
-       and short_en rises to 1.200 V while en is low. From the second edge:
-       order 153, 528, 778, 1778 ns (the 4 ns difference is the clock phase),
-       wake-up 0.835 us, gain 10.946 V/V, output common mode 345.3 mV and vcm
-       current 1.29 uA before the shorts open, release step 0.033 %, peak vcm
-       current 15.6 uA.
+       rises again 60 ns later. While en is low, bias_en falls to 3.8 uV,
+       cmfb_en reaches -9.2 mV just after its falling edge, and short_en rises
+       to 1.200 V. From the second edge: order 153, 528, 778, 1778 ns (the
+       4 ns difference is the clock phase), wake-up 0.831 us, gain 11.005 V/V,
+       output common mode 343.2 mV and vcm current 1.47 uA before the shorts
+       open, release step 0.165 %, peak vcm current 14.7 uA.
    * - Sink and tail current 1 ns before cmfb_en
      - ``signoff sim signoff/meeda.toml biaswake --corner CORNER``
-     - Error against the final current, sink and tail: tt 0.34 and 0.10 %,
-       ss_cold 1.28 and 0.07 %, ss_hot 0.52 and 0.12 %, ff_hot 0.13 and
+     - Error against the final current, sink and tail: tt 0.35 and 0.10 %,
+       ss_cold 1.28 and 0.32 %, ss_hot 0.55 and 0.12 %, ff_hot 0.14 and
        0.02 %. Judged on probe devices at the nominal drain voltages.
 
 The transient step limits are 1 ns for the wake-up decks and 5 ns for the

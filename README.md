@@ -46,8 +46,7 @@ corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C)
 and ff_hot (1.32 V, 85 C), with the slow and fast resistor and capacitor corners.
 
 Every figure below comes from the sign-off run `signoff run signoff/meeda.toml`
-made by `bash .ci/run` in a fresh clone of commit 3e69383 (the circuit of commit
-5112c9c) with an empty HOME.
+made by `bash .ci/run` in a fresh clone of commit 47c8d9a with an empty HOME.
 meeda_core (the FDDA and its CMFB) is simulated as extracted from its layout
 (capacitance only). The bias bank and the gain network are hand-written
 netlists with estimated wire loads, and the sequencer is synthesised kit cells.
@@ -56,41 +55,53 @@ Offset, CMRR and PSRR come from the mismatch samples at tt.
 
 | Parameter | Bench | Min | Typ | Max | Unit | Specification |
 |---|---|---|---|---|---|---|
-| Closed-loop -3 dB bandwidth into 1 pF | ac | 3.60 | 5.03 | 5.28 | MHz | at least 1.5 |
-| Input-referred offset, sigma of 100 samples | offset | | 0.34 | | mV | at most 1.5 |
+| Closed-loop -3 dB bandwidth into 1 pF | ac | 3.58 | 4.98 | 5.24 | MHz | at least 1.5 |
+| Input-referred offset, sigma of 100 samples | offset | | 0.27 | | mV | at most 1.5 |
 | Input-referred noise at 500 kHz | noise | 11.8 | 13.4 | 15.8 | nV/rtHz | at most 20 |
-| THD, 20 mV peak at 100 kHz | thd | 0.029 | 0.032 | 0.038 | % | at most 0.5 |
-| Gain after wake-up, 20 mV input | wakeup | 10.946 | 10.946 | 10.982 | V/V | 10.78 to 11.22 |
-| DC gain at input common mode 0.10 V | gain_cm | 10.842 | 10.842 | 10.886 | V/V | 10.78 to 11.22 (own row) |
-| DC gain at input common mode 0.40 V | gain_cm | 10.975 | 10.987 | 11.030 | V/V | 10.78 to 11.22 (own row) |
-| DC gain at 0.10 V, ff, 1.32 V, -20 C | gain_cm | 10.801 | | | V/V | 10.78 to 11.22 (own row) |
-| DC gain at 0.40 V, ff, 1.08 V, 85 C | gain_cm | | | 11.160 | V/V | 10.78 to 11.22 (own row) |
-| Wake-up time, en to settled output | wakeup | 0.818 | 0.839 | 0.860 | us | at most 2 |
-| Active power | wakeup | 0.600 | 0.680 | 0.762 | mW | at most 0.8 at tt |
-| Power-down current, clock running | pdown | 0.017 | 0.032 | 0.492 | uA | at most 1 |
-| Differential phase margin | stb | 75.5 | 76.4 | 78.8 | deg | at least 60 |
-| Common-mode phase margin | stb | 50.7 | 62.1 | 68.2 | deg | at least 45 |
-| Output common-mode error 1 us after start from a rail | startup | 5.4 | 8.3 | 8.3 | mV | at most 20 |
-| CMRR at 100 kHz, least of 30 samples | cmrr | 94.5 | | | dB | at least 60 (stretch) |
-| Input-referred PSRR at 100 kHz, least of 30 samples | psrr | 85.0 | | | dB | at least 45 (stretch) |
+| THD, 20 mV peak at 100 kHz | thd | 0.029 | 0.033 | 0.038 | % | at most 0.5 |
+| Gain after wake-up, 20 mV input | wakeup | 10.991 | 11.005 | 11.014 | V/V | 10.78 to 11.22 |
+| DC gain at input common mode 0.10 V | gain_cm | 10.968 | 10.996 | 11.008 | V/V | 10.78 to 11.22 (own row) |
+| DC gain at input common mode 0.40 V | gain_cm | 10.999 | 11.018 | 11.018 | V/V | 10.78 to 11.22 (own row) |
+| DC gain at 0.10 V, 30 mismatch samples at tt and ff_hot | gain_cm | 10.915 | | 11.049 | V/V | 10.78 to 11.22, every sample (own row) |
+| DC gain at 0.40 V, 30 mismatch samples at tt and ff_hot | gain_cm | 10.954 | | 11.064 | V/V | 10.78 to 11.22, every sample (own row) |
+| Gain sigma at 0.10 V, 30 samples | gain_cm | 0.197 | 0.197 | 0.198 | % | at most 0.3 (own row) |
+| DC gain at 0.10 V, ff, 1.32 V, -20 C | gain_cm | 11.002 | | | V/V | 10.78 to 11.22 (own row) |
+| DC gain at 0.40 V, ff, 1.08 V, 85 C | gain_cm | | | 11.000 | V/V | 10.78 to 11.22 (own row) |
+| Wake-up time, en to settled output | wakeup | 0.814 | 0.835 | 0.844 | us | at most 2 |
+| Active power | wakeup | 0.594 | 0.673 | 0.755 | mW | at most 0.8 at tt |
+| Power-down current, clock running | pdown | 0.016 | 0.032 | 0.509 | uA | at most 1 |
+| Differential phase margin | stb | 75.3 | 76.2 | 78.6 | deg | at least 60 |
+| Common-mode phase margin | stb | 53.8 | 65.0 | 71.2 | deg | at least 45 |
+| Centre-tap driver phase margin, 0.10 V input | stb_track | 85.2 | 86.1 | 88.1 | deg | at least 60 (own row) |
+| Output common-mode error 1 us after start from a rail | startup | 2.7 | 10.0 | 10.0 | mV | at most 20 |
+| The same at 0.10 V input | startup | 4.7 | 14.5 | 20.5 | mV | at most 20 (own row, missed at ss_cold, pending) |
+| CMRR at 100 kHz, least of 30 samples | cmrr | 60.4 | | | dB | at least 60 (stretch) |
+| Input-referred PSRR at 100 kHz, least of 30 samples | psrr | 84.6 | | | dB | at least 45 (stretch) |
 
 The worst corner is ss_hot for bandwidth and noise, ff_hot for the wake-up
 time, the phase margins and the power-down current, and tt for the start-up
-error. In the same run the DC loop gain is 48.0 dB (differential) and 54.5 dB
-(common mode) at ff_hot, its lowest. In `signoff run signoff/meeda_core.toml`
-of the same CI run the bandwidth of the core alone is at least 3.60 MHz, the
-worst LU.b distance 8.63 um and the least wide-metal spacing margin 0.16 um.
+error at 0.25 V input. In the same run the DC loop gain is 47.3 dB
+(differential, ff_hot) and 46.3 dB (common mode, ss_hot) at its lowest, and the
+centre-tap driver's loop crosses over at 3.6 to 5.8 MHz. In
+`signoff run signoff/meeda_core.toml` of the same CI run the bandwidth of the
+core alone is at least 3.58 MHz, the worst LU.b distance 8.63 um and the least
+wide-metal spacing margin 0.16 um.
 
 The gain at the input common-mode ends (gain_cm) is a row of our own, held to
-the specification's gain limits at 0.10 and 0.40 V, and at the two crossings
-where it came closest to them. Every locked transistor row is met at every
-corner with the core extracted, and no deck of the run needed ngspice's
-transient fallback to reach its operating point. The crossings of the
-specification's ranges (the Crossings document under `doc/`) meet every row
-that ran. The aims still missed (the power target of 0.6 mW at tt and the
-core's area) and the operating point that the decks' node sets do not reach
-at one crossing stand in `signoff/pending` with their cause, their best figure
-and the attempts made.
+the specification's gain limits at 0.10 and 0.40 V at every corner, across 30
+mismatch samples at tt and ff_hot, and at the two crossings where it came
+closest to them before the centre-tap driver. Every locked transistor row is
+met at every corner with the core extracted, and no deck of the run needed
+ngspice's transient fallback to reach its operating point. The start-up error
+at 0.10 V input, a row of our own, reads 20.5 mV at ss_cold against 20 mV,
+because the driver draws up to 48 uA from the outputs there. It stands in
+`signoff/pending` until the CMFB gets DC gain (design review R22). The CMRR
+stretch row is met by 0.4 dB, because the driver also follows the input common
+mode at 100 kHz (design review R28). The crossings of the specification's
+ranges are in the Crossings document under `doc/`. The aims still missed and
+the operating point that the decks' node sets do not reach at one crossing
+stand in `signoff/pending` with their cause, their best figure and the
+attempts made.
 
 ## Wake-up
 
@@ -111,21 +122,21 @@ Recorded runs document under `doc/`.
 | short_en low | 782 ns | 875 ns |
 | ready high | 1782 ns | 1875 ns |
 
-The times come from the wakeup bench at tt in the CI run of commit 3e69383, on
+The times come from the wakeup bench at tt in the CI run of commit 47c8d9a, on
 the extracted core.
 
 While bias_en is high and cmfb_en still low, stage 2 is held as a diode
 (transmission gates from each output to its stage-2 gate), so the outputs sit
 near vcm behind the shorts instead of rising with the stage-2 loads. In the
-wakeup runs of that CI run the release step is 0.06 % (tt) to 0.49 % (ff_hot)
-of the final output, and the peak vcm current 12.9 uA (ss_hot) to 21.4 uA
-(tt), against the aims of 20 % and 40 uA. At the crossings it reaches
-30.7 uA (ff, 1.32 V, -20 C).
+wakeup runs of that CI run the release step is 0.13 % (ss_cold) to 0.51 %
+(ss_hot) of the final output, and the peak vcm current 11.8 uA (ss_hot) to
+19.5 uA (tt), against the aims of 20 % and 40 uA. The centre-tap driver starts
+with cmfb_en, while the shorts still hold the outputs.
 
 ![Wake-up at tt, extracted core](doc/wakeup_tt.png)
 
 The plot is drawn by `doc/plot_wakeup.py` from the `wakeup.raw` of the wakeup
-bench at tt in the CI run of commit 3e69383, on the extracted core.
+bench at tt in the CI run of commit 47c8d9a, on the extracted core.
 
 ## Layout
 
@@ -134,8 +145,9 @@ generated one at a time through KLayout's Python) as a common-centroid unit
 array: pairs A and B in one 2-D centroid with dummies, tails side by side,
 sinks interdigitated, and the capacitors, resistors and stage 2 mirrored about
 the centre line. The notes beside the layout script give the floorplan. The
-core measures 214.2 by 213.6 um (45,777 um2 in LVS), against the plan's target
-of 40,000 um2. The drawing was reworked six times from 66,536 um2, and the rest
+core measures 214.2 by 212.2 um (45,487 um2 in LVS, CI run of commit 47c8d9a),
+against the plan's target of 40,000 um2. The drawing was reworked six times
+from 66,536 um2, and the catch devices have since left it. The rest
 would need smaller devices, so the target stands in `signoff/pending` as out of
 reach with its best figure. Our own script, `layout/check_rules.py`, measures
 the latch-up tie distance (LU.b) and the space beside wide metal on the same
@@ -147,13 +159,13 @@ GDS.
 
 | View | Status |
 |---|---|
-| Schematic | hand-written SPICE for every block; bias bank and gain network with estimated wire loads |
+| Schematic | hand-written SPICE for every block; bias bank and gain network (divider, output shorts and centre-tap driver) with estimated wire loads |
 | Layout | meeda_core drawn by `layout/draw_core.py`; the bias bank and gain network are not drawn |
 | DRC | meeda_core clean in the kit's KLayout deck (`signoff run signoff/meeda_core.toml`) |
 | LVS | meeda_core matches `circuits/meeda_core.sp` and its two subcircuits |
 | Extraction | meeda_core, capacitance only; every row of both configurations runs on it |
 | Own rule script | worst LU.b distance and least wide-metal spacing margin, rows of our own |
-| Simulation | every locked transistor row has a bench and is met at every corner on the extracted core |
+| Simulation | every locked transistor row has a bench and is met at every corner on the extracted core; our own start-up row at 0.10 V input is missed at ss_cold (pending) |
 | Sequencer | synthesised onto the kit's cells at build time and simulated in transistors; its own bench, reset test and flow are not built |
 | Python model | not written yet |
 | Datasheet | not written yet |
@@ -184,8 +196,8 @@ by name, so it needs `--schematic`, and `--at incm=0.1` moves its input common
 mode. `benches/crossings.toml` adds the crossing corners for single runs
 (`signoff sim benches/crossings.toml ac --corner ff_hot_low`).
 
-The whole of `bash .ci/run` took 8 minutes 47 seconds (527 s) of wall time on
-8 cores for commit 3e69383, in a fresh clone with an empty HOME and nothing
+The whole of `bash .ci/run` took 9 minutes 4 seconds (544 s) of wall time on
+8 cores for commit 47c8d9a, in a fresh clone with an empty HOME and nothing
 else running. Both configurations ended SIGNOFF OPEN, with only the pending
 items open and the lock passing. The wake-up decks run with a 1 ns step limit
 and the power-down decks with 5 ns, with a current tolerance of 1 nA and a
