@@ -53,6 +53,7 @@ signoff: build
 	signoff run $(CONFIG)
 
 test: build pytest
+	@echo 'Pending (signoff/pending):'; cat signoff/pending
 	signoff run $(CONFIG)
 	signoff run signoff/meeda_core.toml
 

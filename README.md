@@ -188,17 +188,17 @@ The project needs these on the machine:
 `make` synthesises the sequencer and runs the whole-circuit wake-up bench at tt,
 printing its figures. `make test` builds everything from source (the gm/ID
 tables, the sequencer netlist and the layout of meeda_core), runs the pytest
-cases and then `signoff run` on `signoff/meeda.toml` and on
-`signoff/meeda_core.toml`. `bash .ci/run` installs what is missing and runs
+cases, prints the pending list and then runs `signoff run` on
+`signoff/meeda.toml` and on `signoff/meeda_core.toml`. `bash .ci/run` installs what is missing and runs
 `make test`. One bench at one corner runs with
 `signoff sim signoff/meeda.toml BENCH --corner tt`. The op bench probes devices
 by name, so it needs `--schematic`, and `--at incm=0.1` moves its input common
 mode. `benches/crossings.toml` adds the crossing corners for single runs
 (`signoff sim benches/crossings.toml ac --corner ff_hot_low`).
 
-The whole of `bash .ci/run` took 9 minutes 4 seconds (544 s) of wall time on
-8 cores for commit 47c8d9a, in a fresh clone with an empty HOME and nothing
-else running. Both configurations ended SIGNOFF OPEN, with only the pending
+The whole of `bash .ci/run` took 8 minutes 27 seconds (507 s) of wall time on
+8 cores for commit 51a9d16 (the circuit of 47c8d9a), in a fresh clone with an
+empty HOME and nothing else running. Both configurations ended SIGNOFF OPEN, with only the pending
 items open and the lock passing. The wake-up decks run with a 1 ns step limit
 and the power-down decks with 5 ns, with a current tolerance of 1 nA and a
 1 TOhm shunt on every node, which adds under 1 nA to the power-down current.
