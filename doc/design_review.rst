@@ -300,7 +300,9 @@ catch devices of R1 are gone. One reviewer with no part in it got the
 specification, the plan, the earlier rounds and the change (commit 1dcb0c4),
 and ran its own copies of the benches on it: op, ac, stb, stb_track, gain_cm
 with mismatch samples at four corners, startup at both input common-mode ends
-and at crossings, one wakeup and one pdown run. The reviewer found the gain
+and at crossings, one wakeup and one pdown run. Its figures come from the
+extracted core, except the op runs and the DC mismatch run of the output
+common mode, which used the schematic core. The reviewer found the gain
 flat over 0.10 to 0.40 V (10.968 to 11.018 V/V over the corners), no step where
 the driver enters its idle range near vcm, every one of 120 mismatch samples
 between 10.930 and 11.092 V/V, and no latch from either rail at any corner run.
@@ -320,6 +322,11 @@ between 10.930 and 11.092 V/V, and no latch from either rail at any corner run.
        falls from 53.6 to 46.8 dB. The static output common mode moves 6 to
        9 mV lower, and a copy of the startup bench at 0.10 V read 22.5 mV at
        ss, 1.32 V, -20 C and 21.4 mV at ff, 1.32 V, -20 C against 20 mV.
+       Across 30 mismatch samples at tt (DC, schematic core) the output
+       common mode left 20 mV of vcm in 12 samples at 0.10 V input against
+       2 at 0.40 V (worst -59.2 mV). Each sample moved by -9.6 mV between
+       the two ends, with a sigma of only 0.45 mV, so the driver shifts the
+       whole spread of R22 rather than widening it.
      - serious
      - Open, with R22: the CMFB's DC gain removes the static part. The
        startup row is now also run at 0.10 V input.

@@ -763,7 +763,7 @@ bias_en and cmfb_en are both high, and its replicas' common source is pulled to
 vss while it is off. The startup deck's node sets no longer set the inputs,
 since the deck also runs at 0.10 V input. The start from vdd at ss_cold then
 converges directly at both input common modes
-(``signoff sim signoff/meeda.toml startup --corner ss_cold``).
+(``signoff sim signoff/meeda.toml startup --corner ss_cold``, extracted core).
 
 Planted pair-B fault left no tone at ss_hot
 -------------------------------------------
@@ -775,5 +775,5 @@ measurement found no tone at 100 kHz (fundamental 34 uV). A run that gives no
 value is not a catch, so the fault stopped counting. The DC sweep of gain_cm
 settles on the unstable balance with the sign turned, -11.07 to -11.12 V/V at
 all four corners (a scratch clone with the patch applied,
-``signoff sim signoff/meeda.toml gain_cm``), so the fault is now aimed at the
+``signoff sim signoff/meeda.toml gain_cm``, extracted core), so the fault is now aimed at the
 gain_cm_low row, a short bench.
