@@ -4,13 +4,25 @@ PYTHON ?= python3
 CONFIG := signoff/meeda.toml
 CORNER ?= tt
 
-.PHONY: all wakeup build tables seq layout layout-picture sizing pytest signoff test crossings clean
+.PHONY: all wakeup model logic flow build tables seq layout layout-picture sizing pytest signoff test crossings clean
 
 all: wakeup
 
 # the whole circuit waking up, at one corner
 wakeup: seq
 	signoff sim $(CONFIG) wakeup --corner $(CORNER)
+
+# the model against the transistors at the four corners
+model: layout
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ss_hot,ff_hot -j 4 --out build/model-runs
+
+# sequencer testbench and reset test in Icarus, RTL and netlist
+logic: seq
+	signoff sim $(CONFIG) logic --corner tt
+
+# sequencer through the stock OpenROAD flow, into build/flow
+flow:
+	$(PYTHON) flow/run_flow.py
 
 build: tables seq layout
 

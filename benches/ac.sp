@@ -30,6 +30,7 @@ cloadn outn 0 1.2p
 .control
 save outp outn
 ac dec 40 1k 100meg
+write ac.raw v(outp) v(outn)
 let gain = vdb(outp, outn)
 meas ac gain_db find gain at=1k
 let corner = gain_db - 3

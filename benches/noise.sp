@@ -51,5 +51,10 @@ if ratio > 0.7 and ratio < 1.5
 else
   echo "rppd makes no thermal noise in .noise, vn_nv withheld"
 end
+
+* spectrum for the datasheet's noise plot
+noise v(outp, outn) vid dec 10 1k 100meg 1
+setplot noise5
+write noise.raw inoise_spectrum onoise_spectrum
 .endc
 .end

@@ -99,7 +99,7 @@ before the first netlist, and no limit was eased.
        slack_slow_ns and slack_fast_ns.
      - minor
      - Table corrected.
-     - rows slack_slow and slack_fast (not built yet, listed as pending)
+     - rows slack_slow and slack_fast of the flow bench
 
 Second round, after the first cut
 =================================
@@ -186,8 +186,10 @@ to 0.40 V sound, and R11 shows that it was not.
      - minor
      - Timed runs raise en while clk is low, a separate run covers the race,
        and the flow declares en asynchronous.
-     - wakeup bench; the recorded hazard run; the flow's constraints are not
-       built yet (listed as pending)
+     - wakeup bench; the recorded hazard run; the flow's constraints
+       (``flow/meeda_seq.sdc``, en bounded by one period with no hold
+       check) and the rows route, slack_slow and slack_fast of the flow
+       bench; the logic bench raises en at eight phases of the clock
    * - R18
      - The whole-circuit transients needed a 0.25 ns step limit and about
        ten minutes a corner, and they move to the extracted core.

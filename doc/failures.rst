@@ -777,3 +777,22 @@ settles on the unstable balance with the sign turned, -11.07 to -11.12 V/V at
 all four corners (a scratch clone with the patch applied,
 ``signoff sim signoff/meeda.toml gain_cm``, extracted core), so the fault is now aimed at the
 gain_cm_low row, a short bench.
+
+en timed against the clock gate in the flow
+-------------------------------------------
+
+With the stock constraint template's clocked input delay on every input, the
+flow gave en a clock-gating check on the clock gate's enable pin (about
+-37 ns of hold slack). Clock-tree repair put in 158 hold buffers and stopped
+at its buffer limit (RSZ-0060). en is now bounded only by a one-period
+maximum delay with the clock latency ignored, and has no hold check, because
+it has no timing relation to clk.
+
+Stock final step hung
+---------------------
+
+The stock flow's final report hung in its image save after a timing pin of
+the clock tree's dummy load was found with no net (GUI-0111). The flow script
+now stops at the routed design and extracts and times it itself. The clock
+tree is built without dummy loads, whose floating outputs the extraction
+cannot annotate.

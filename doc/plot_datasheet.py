@@ -1,0 +1,89 @@
+#!/usr/bin/env python3
+"""Draw the datasheet's curves from the spec folder of a sign-off run.
+
+Usage: python3 doc/plot_datasheet.py RUN/spec OUT_FOLDER "run label"
+"""
+import csv
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+from spicelib import RawRead
+
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
+PNG = {"dpi": 100, "metadata": {"Software": "doc/plot_datasheet.py"}}
+
+
+def traces(path, *names):
+    if not path.is_file():
+        sys.exit(f"plot_datasheet: missing {path}")
+    raw = RawRead(path, dialect="ngspice", verbose=False)
+    return [np.asarray(raw.get_trace(name).get_wave()) for name in names]
+
+
+def gain_plot(spec, out, label):
+    figure, axis = plt.subplots(figsize=(6.4, 3.6))
+    for corner in CORNERS:
+        frequency, outp, outn = traces(spec / "ac" / corner / "ac.raw", "frequency", "v(outp)", "v(outn)")
+        gain_db = 20 * np.log10(np.abs(outp - outn))
+        axis.semilogx(np.abs(frequency), gain_db, linewidth=1, label=corner)
+    axis.axvline(1.5e6, color="grey", linestyle=":", linewidth=1)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("closed-loop gain (dB)")
+    axis.set_ylim(-10, 30)
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=8)
+    axis.set_title(f"Closed-loop gain into 1 pF ({label})", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(out / "gain_frequency.png", **PNG)
+
+
+def noise_plot(spec, out, label):
+    figure, axis = plt.subplots(figsize=(6.4, 3.6))
+    for corner in CORNERS:
+        frequency, density = traces(spec / "noise" / corner / "noise.raw", "frequency", "inoise_spectrum")
+        axis.loglog(np.abs(frequency), np.abs(density) * 1e9, linewidth=1, label=corner)
+    axis.axhline(20, color="grey", linestyle=":", linewidth=1)
+    axis.axvline(500e3, color="grey", linestyle=":", linewidth=1)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("input-referred noise (nV/rtHz)")
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=8)
+    axis.set_title(f"Input-referred noise density, .noise ({label})", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(out / "noise_density.png", **PNG)
+
+
+def offset_plot(spec, out, label):
+    with open(spec / "values.csv", newline="") as handle:
+        offsets = [float(row["value"]) for row in csv.DictReader(handle)
+                   if row["row"] == "offset" and " sample " in row["where"]]
+    if len(offsets) < 30:
+        sys.exit(f"plot_datasheet: {len(offsets)} offset samples in {spec / 'values.csv'}")
+    offsets = np.array(offsets)
+    figure, axis = plt.subplots(figsize=(6.4, 3.6))
+    axis.hist(offsets, bins=20, edgecolor="black", linewidth=0.5)
+    axis.set_xlabel("input-referred offset (mV)")
+    axis.set_ylabel("samples")
+    axis.set_title(f"Offset, {len(offsets)} mismatch samples at tt, sigma {offsets.std(ddof=1):.2f} mV ({label})",
+                   fontsize=10)
+    figure.tight_layout()
+    figure.savefig(out / "offset_histogram.png", **PNG)
+
+
+def main():
+    if len(sys.argv) != 4:
+        sys.exit(__doc__.strip())
+    spec, out, label = Path(sys.argv[1]), Path(sys.argv[2]), sys.argv[3]
+    out.mkdir(parents=True, exist_ok=True)
+    gain_plot(spec, out, label)
+    noise_plot(spec, out, label)
+    offset_plot(spec, out, label)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,19 @@
+// model test case: three synchroniser flops, shorts released on count 6
+module seq_case (input logic clk, input logic en, output logic ready);
+  localparam int unsigned CmfbCycle = 2;
+  localparam int unsigned OpenCycle = CmfbCycle + 4;
+  localparam int unsigned ReadyCycle = OpenCycle + 1;
+
+  always_ff @(posedge live_clk or negedge en) begin
+    if (!en) begin
+      first <= 1'b0;
+      second <= 1'b0;
+      third <= 1'b0;
+    end else begin
+      first <= 1'b1;
+      second <= first;
+      third <= second;
+    end
+  end
+
+endmodule
