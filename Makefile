@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/meeda.toml
 CORNER ?= tt
 
-.PHONY: all wakeup model logic flow build tables seq layout layout-picture sizing pytest signoff test crossings clean
+.PHONY: all wakeup model logic flow records build tables seq layout layout-picture sizing pytest signoff test crossings clean
 
 all: wakeup
 
@@ -15,6 +15,12 @@ wakeup: seq
 # the model against the transistors at the four corners
 model: layout
 	signoff sim $(CONFIG) model --corner tt,ss_cold,ss_hot,ff_hot -j 4 --out build/model-runs
+
+# records too long for CI, kept in the Recorded runs document: the offset over
+# 300 mismatch samples and THD against input amplitude, at tt
+records: build
+	signoff sim $(CONFIG) offset --corner tt --samples 300 -j 8 --out build/records/offset
+	signoff sim $(CONFIG) thd --corner tt --at amp=5m,10m,20m,30m,40m -j 5 --out build/records/thd
 
 # sequencer testbench and reset test in Icarus, RTL and netlist
 logic: seq

@@ -13,8 +13,9 @@ vcmfb cmfb_en 0 {vdd}
 vshort short_en 0 0
 
 * sine about 0.25 V common mode, 1 kOhm source on each side
+.param amp=20m
 vincm incm 0 0.25
-vid vid 0 sin(0 20m 100k)
+vid vid 0 sin(0 {amp} 100k)
 esp sp incm vid 0 0.5
 esn sn incm vid 0 -0.5
 rsp sp inp 1k

@@ -365,3 +365,43 @@ between 10.930 and 11.092 V/V, and no latch from either rail at any corner run.
      - minor
      - The driver's mirror is printed but left out of the least margin.
      - op bench
+
+Planted faults
+==============
+
+Each planted fault is a patch in ``tests/faults/`` that sign-off applies to a
+copy of the project, rebuilds there, and reruns the named row or check on.
+The figures are those of the faults check in the sign-off run of commit
+7a68154, in which all four were caught.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 16 24
+
+   * - Fault
+     - Slip
+     - Caught by
+     - Figure under the fault
+   * - pair_b_crossed
+     - Pair B's drains swapped between the summing nodes, so the
+       differential loop is positive.
+     - row gain_cm_low
+     - -11.116 V/V at ff_hot, outside the window at all four corners
+   * - miller_unit_open
+     - The second Miller cmim unit of each side left on a net of its own,
+       so the compensation capacitance is halved. The model follows it
+       (Cc 1.25 pF against 2.51 pF at tt), and the common-mode loop,
+       compensated through the same capacitors, loses its margin.
+     - row cm_stability
+     - 31.96 deg at ff_hot against 45 deg (the other corners 47.2 to 56.6 deg); the model's bandwidth error stays under 15 %
+   * - one_flop_synchroniser
+     - The enable synchroniser built with one flop, so bias_en and every
+       later step come one clock early and may follow a runt pulse.
+     - row logic_bench
+     - 151,703 failures over the RTL and netlist runs
+   * - pair_wells_on_vdd
+     - Every PMOS drawn in a well tied to vdd, so the input pairs and the
+       CMFB pair lose their own n-wells on their common sources (drawn core
+       configuration).
+     - LVS of meeda_core
+     - vdd gains six PMOS bodies, and the wells' nets sa, sb, s1 and s2 are unmatched

@@ -796,3 +796,27 @@ the clock tree's dummy load was found with no net (GUI-0111). The flow script
 now stops at the routed design and extracts and times it itself. The clock
 tree is built without dummy loads, whose floating outputs the extraction
 cannot annotate.
+
+Model runs slowed by DC changes in one deck
+-------------------------------------------
+
+The model's first block deck changed DC source values after its first
+operating point, and every later analysis then went through gmin stepping
+(2 min 47 s at tt). The block runs are now two decks, one for the loop with no
+DC change and one for the unit devices fed with the loop deck's levels, about
+15 s a corner.
+
+Gain network alone without an operating point
+---------------------------------------------
+
+Started from zero, the gain network on its own went singular at ss_hot before
+gmin stepping found its operating point. The model's deck now sets the
+chain's inner nodes to the output level and the taps to the input level.
+
+Output capacitance read twice too high
+--------------------------------------
+
+The model first read the output node's capacitance as Im(Y)/w in the middle
+band, which gave 2.9 pF at tt, because the Miller path leaves a term
+gm2 G1/(w^2 Cc) there. It now fits the whole half-circuit admittance, which
+gives 1.35 to 1.48 pF over the corners.

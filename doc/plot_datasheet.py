@@ -3,11 +3,12 @@
 
 Usage: python3 doc/plot_datasheet.py RUN/spec OUT_FOLDER "run label"
 """
-import csv
+import re
 import sys
 from pathlib import Path
 
 import matplotlib
+import matplotlib.ticker
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
@@ -51,6 +52,9 @@ def noise_plot(spec, out, label):
     axis.axvline(500e3, color="grey", linestyle=":", linewidth=1)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("input-referred noise (nV/rtHz)")
+    axis.set_yticks([10, 15, 20, 30, 50, 100])
+    axis.yaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
+    axis.yaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=8)
     axis.set_title(f"Input-referred noise density, .noise ({label})", fontsize=10)
@@ -59,17 +63,20 @@ def noise_plot(spec, out, label):
 
 
 def offset_plot(spec, out, label):
-    with open(spec / "values.csv", newline="") as handle:
-        offsets = [float(row["value"]) for row in csv.DictReader(handle)
-                   if row["row"] == "offset" and " sample " in row["where"]]
+    offsets = []
+    for log in sorted((spec / "offset").glob("tt_sample_*/post.log")):
+        found = re.findall(r"(?m)^vos_mv = (\S+)$", log.read_text())
+        if len(found) != 1:
+            sys.exit(f"plot_datasheet: {log} holds {len(found)} offset figures")
+        offsets.append(float(found[0]))
     if len(offsets) < 30:
-        sys.exit(f"plot_datasheet: {len(offsets)} offset samples in {spec / 'values.csv'}")
+        sys.exit(f"plot_datasheet: {len(offsets)} offset samples under {spec / 'offset'}")
     offsets = np.array(offsets)
     figure, axis = plt.subplots(figsize=(6.4, 3.6))
     axis.hist(offsets, bins=20, edgecolor="black", linewidth=0.5)
     axis.set_xlabel("input-referred offset (mV)")
     axis.set_ylabel("samples")
-    axis.set_title(f"Offset, {len(offsets)} mismatch samples at tt, sigma {offsets.std(ddof=1):.2f} mV ({label})",
+    axis.set_title(f"Offset, {len(offsets)} mismatch samples at tt, sigma {offsets.std(ddof=1):.2f} mV\n({label})",
                    fontsize=10)
     figure.tight_layout()
     figure.savefig(out / "offset_histogram.png", **PNG)

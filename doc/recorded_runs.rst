@@ -52,3 +52,34 @@ bench at tt in the CI run of commit 47c8d9a, on the same circuit:
 The transient step limits are 1 ns for the wake-up decks and 5 ns for the
 power-down decks. How they were reached, and the first cut's 0.25 ns, is told
 in the Design failures document.
+
+Records too long for CI
+-----------------------
+
+``make records`` runs these on the circuit of commit 47c8d9a (the same netlists
+as the sign-off run of commit 7a68154), at tt, with meeda_core extracted. They
+were run once outside CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 32 50
+
+   * - Run
+     - Command
+     - Figures
+   * - Offset over 300 mismatch samples
+     - ``signoff sim signoff/meeda.toml offset --corner tt --samples 300``
+     - Sigma 0.309 mV, mean 0.010 mV, from -0.762 to 0.936 mV, against a
+       sigma of 0.269 mV over the first 100 samples (the same seeds) in the
+       sign-off run and 0.306 mV from the model at tt. One sample lies beyond
+       three sigma. The DC gain of the same samples lies between 10.934 and
+       11.072 V/V with a sigma of 0.021 V/V.
+   * - THD against input amplitude, 100 kHz
+     - ``signoff sim signoff/meeda.toml thd --corner tt --at amp=5m,10m,20m,30m,40m``
+     - 0.0020, 0.0080, 0.0328, 0.0784 and 0.159 % at 5, 10, 20, 30 and 40 mV
+       peak. The THD grows nearly with the square of the amplitude, and at
+       40 mV peak (0.88 V peak differential out) it is still a third of the
+       0.5 % limit.
+
+THD against frequency is not recorded, because the THD measurement reads the
+harmonics of 100 kHz only.

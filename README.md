@@ -45,8 +45,10 @@ Every row is held at the worst of the four corners unless it names one. The
 corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C)
 and ff_hot (1.32 V, 85 C), with the slow and fast resistor and capacitor corners.
 
-Every figure below comes from the sign-off run `signoff run signoff/meeda.toml`
-made by `bash .ci/run` in a fresh clone of commit 47c8d9a with an empty HOME.
+Every figure below comes from the sign-off run of commit 7a68154
+(`make build pytest`, then `signoff run` on `signoff/meeda.toml` and
+`signoff/meeda_core.toml`, in a fresh clone with an empty HOME). The circuit
+is that of commit 47c8d9a.
 meeda_core (the FDDA and its CMFB) is simulated as extracted from its layout
 (capacitance only). The bias bank and the gain network are hand-written
 netlists with estimated wire loads, and the sequencer is synthesised kit cells.
@@ -77,13 +79,18 @@ Offset, CMRR and PSRR come from the mismatch samples at tt.
 | The same at 0.10 V input | startup | 4.7 | 14.5 | 20.5 | mV | at most 20 (own row, missed at ss_cold, pending) |
 | CMRR at 100 kHz, least of 30 samples | cmrr | 60.4 | | | dB | at least 60 (stretch) |
 | Input-referred PSRR at 100 kHz, least of 30 samples | psrr | 84.6 | | | dB | at least 45 (stretch) |
+| Model bandwidth against the transistors | model | 2.3 | 3.1 | 3.3 | % | at most 15 |
+| Sequencer testbench and reset test, failures | logic | | 0 | | | 0 |
+| Sequencer routing violations, stock flow | flow | | 0 | | | 0 |
+| Sequencer worst slack, slow corner, 5 % derate | flow | | 0.275 | | ns | at least 0 |
+| Sequencer worst slack, fast corner, 5 % derate | flow | | 0.117 | | ns | at least 0 |
 
 The worst corner is ss_hot for bandwidth and noise, ff_hot for the wake-up
 time, the phase margins and the power-down current, and tt for the start-up
 error at 0.25 V input. In the same run the DC loop gain is 47.3 dB
 (differential, ff_hot) and 46.3 dB (common mode, ss_hot) at its lowest, and the
 centre-tap driver's loop crosses over at 3.6 to 5.8 MHz. In
-`signoff run signoff/meeda_core.toml` of the same CI run the bandwidth of the
+`signoff run signoff/meeda_core.toml` of the same sign-off run the bandwidth of the
 core alone is at least 3.58 MHz, the worst LU.b distance 8.63 um and the least
 wide-metal spacing margin 0.16 um.
 
@@ -102,6 +109,15 @@ ranges are in the Crossings document under `doc/`. The aims still missed and
 the operating point that the decks' node sets do not reach at one crossing
 stand in `signoff/pending` with their cause, their best figure and the
 attempts made.
+
+Four planted faults, each a patch in `tests/faults/` that sign-off applies to
+a copy of the project, must each fail a row or check: pair B's drains crossed
+(row gain_cm_low), one Miller capacitor unit a side left open (row
+cm_stability), a one-flop enable synchroniser (row logic_bench), and the pairs'
+wells tied to vdd in the layout (LVS of meeda_core). All four were caught in
+the sign-off run of commit 7a68154. The Datasheet document under `doc/` gives
+the electrical characteristics with their curves, the mismatch statistics,
+the wake-up timing and the model against the transistors at each corner.
 
 ## Wake-up
 
@@ -122,7 +138,7 @@ Recorded runs document under `doc/`.
 | short_en low | 782 ns | 875 ns |
 | ready high | 1782 ns | 1875 ns |
 
-The times come from the wakeup bench at tt in the CI run of commit 47c8d9a, on
+The times come from the wakeup bench at tt in the sign-off run of commit 7a68154, on
 the extracted core.
 
 While bias_en is high and cmfb_en still low, stage 2 is held as a diode
@@ -136,7 +152,7 @@ with cmfb_en, while the shorts still hold the outputs.
 ![Wake-up at tt, extracted core](doc/wakeup_tt.png)
 
 The plot is drawn by `doc/plot_wakeup.py` from the `wakeup.raw` of the wakeup
-bench at tt in the CI run of commit 47c8d9a, on the extracted core.
+bench at tt in the sign-off run of commit 7a68154, on the extracted core.
 
 ## Layout
 
@@ -145,7 +161,7 @@ generated one at a time through KLayout's Python) as a common-centroid unit
 array: pairs A and B in one 2-D centroid with dummies, tails side by side,
 sinks interdigitated, and the capacitors, resistors and stage 2 mirrored about
 the centre line. The notes beside the layout script give the floorplan. The
-core measures 214.2 by 212.2 um (45,487 um2 in LVS, CI run of commit 47c8d9a),
+core measures 214.2 by 212.2 um (45,487 um2 in LVS, sign-off run of commit 7a68154),
 against the plan's target of 40,000 um2. The drawing was reworked six times
 from 66,536 um2, and the catch devices have since left it. The rest
 would need smaller devices, so the target stands in `signoff/pending` as out of
@@ -166,9 +182,10 @@ GDS.
 | Extraction | meeda_core, capacitance only; every row of both configurations runs on it |
 | Own rule script | worst LU.b distance and least wide-metal spacing margin, rows of our own |
 | Simulation | every locked transistor row has a bench and is met at every corner on the extracted core; our own start-up row at 0.10 V input is missed at ss_cold (pending) |
-| Sequencer | synthesised onto the kit's cells at build time and simulated in transistors; its own bench, reset test and flow are not built |
-| Python model | not written yet |
-| Datasheet | not written yet |
+| Sequencer | synthesised onto the kit's cells at build time and simulated in transistors in the whole-circuit benches; its own self-checking testbench and reset test run in Icarus on the RTL and on the synthesised netlist (logic bench) |
+| Routed logic | meeda_seq through the stock OpenROAD flow, routed and timed at the slow and fast corners with a 5 % derate (flow bench); the routed GDS is not kept |
+| Python model | `model/`, fed by block runs of the extracted core, the bias bank and the gain network at each corner (model bench) |
+| Datasheet | the Datasheet document under `doc/`, with its plots |
 
 ## Tools
 
@@ -180,6 +197,9 @@ The project needs these on the machine:
 - ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, and KLayout's Python
   module for the kit's PCells.
 - Yosys with read_slang built in, for the sequencer.
+- Icarus Verilog 13, for the sequencer's testbench. Icarus 12 leaves the kit
+  flops' delayed inputs undriven, and the runner stops on that warning.
+- OpenROAD-flow-scripts under `$FLOW_HOME`, with its ihp-sg13g2 platform.
 - Python 3.11 with the packages in `requirements.txt` (numpy, spicelib, pytest,
   matplotlib, gdstk, klayout).
 
@@ -196,12 +216,17 @@ by name, so it needs `--schematic`, and `--at incm=0.1` moves its input common
 mode. `benches/crossings.toml` adds the crossing corners for single runs
 (`signoff sim benches/crossings.toml ac --corner ff_hot_low`).
 
-The whole of `bash .ci/run` took 8 minutes 27 seconds (507 s) of wall time on
-8 cores for commit 51a9d16 (the circuit of 47c8d9a), in a fresh clone with an
-empty HOME and nothing else running. Both configurations ended SIGNOFF OPEN, with only the pending
+The sign-off run of commit 7a68154 (build, pytest and both configurations)
+took 9 minutes 2 seconds of wall time on 8 cores in a fresh clone with an
+empty HOME. Both configurations ended SIGNOFF OPEN, with only the pending
 items open and the lock passing. The wake-up decks run with a 1 ns step limit
 and the power-down decks with 5 ns, with a current tolerance of 1 nA and a
 1 TOhm shunt on every node, which adds under 1 nA to the power-down current.
+`make model` runs the model bench at the four corners, `make logic` the
+sequencer's testbench and `make flow` the stock flow on its own, into
+`build/flow`. `make records` runs the records too long for CI (the offset over
+300 mismatch samples and THD against input amplitude), which are kept in the
+Recorded runs document.
 `make crossings` runs the shortest benches once at the six crossing corners,
 outside CI.
 
@@ -215,6 +240,9 @@ outside CI.
 | `scripts/` | the sequencer's synthesis onto kit cells and its SPICE netlist writer |
 | `benches/` | one ngspice deck a bench, and the crossing corners |
 | `meeda/` | measurement code that reads ngspice raw files (offset, THD, settling) |
+| `model/` | the Python model of the amplifier and its bench |
+| `verif/` | the sequencer's Icarus testbench and its runner |
+| `flow/` | the sequencer's configuration, constraints and script for the stock OpenROAD flow |
 | `sizing/` | the gm/ID sweep, its generated tables and the sizing script |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest cases, their generated inputs in `tests/cases/` and the planted faults in `tests/faults/` |
