@@ -13,17 +13,20 @@ import matplotlib.ticker
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
-from spicelib import RawRead
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from meeda.rawfile import RawFileError, read_ac  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 PNG = {"dpi": 100, "metadata": {"Software": "doc/plot_datasheet.py"}}
 
 
 def traces(path, *names):
-    if not path.is_file():
-        sys.exit(f"plot_datasheet: missing {path}")
-    raw = RawRead(path, dialect="ngspice", verbose=False)
-    return [np.asarray(raw.get_trace(name).get_wave()) for name in names]
+    try:
+        record = read_ac(path)
+        return [record.vector(name) for name in names]
+    except RawFileError as error:
+        sys.exit(f"plot_datasheet: {error}")
 
 
 def gain_plot(spec, out, label):

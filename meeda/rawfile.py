@@ -37,6 +37,25 @@ class Waveforms:
 
 
 def read_raw(path):
+    """A real dc or transient record."""
+    plotname, vectors = read_vectors(path)
+    for name, values in vectors.items():
+        if np.iscomplexobj(values):
+            raise RawFileError(f"{path}: {name} is complex, a real dc or transient record is expected")
+    return Waveforms(path, plotname, {name: values.astype(float) for name, values in vectors.items()})
+
+
+def read_ac(path):
+    """An ac record: complex vectors, with the frequency made real."""
+    plotname, vectors = read_vectors(path)
+    frequency = [name for name in vectors if name.strip().lower() == "frequency"]
+    if not frequency:
+        raise RawFileError(f"{path}: no frequency vector, so not an ac run")
+    vectors[frequency[0]] = np.real(vectors[frequency[0]])
+    return Waveforms(path, plotname, vectors)
+
+
+def read_vectors(path):
     path = Path(path)
     if not path.is_file():
         raise RawFileError(f"{path}: no such file")
@@ -49,22 +68,20 @@ def read_raw(path):
         points = int(properties["No. Points"])
         declared = int(properties["No. Variables"])
         plotname = properties.get("Plotname", "")
+        complex_values = "complex" in properties.get("Flags", "").lower()
     except Exception as error:
         raise RawFileError(f"{path}: not a readable ngspice raw file ({type(error).__name__}: {error})") from error
 
     if declared != len(names):
         raise RawFileError(f"{path}: header declares {declared} variables but lists {len(names)}")
     for name, values in vectors.items():
-        if np.iscomplexobj(values):
-            raise RawFileError(f"{path}: {name} is complex, a real dc or transient record is expected")
         if len(values) != points:
             raise RawFileError(f"{path}: {name} holds {len(values)} of {points} points")
-    check_data_size(path, points, len(names))
+    check_data_size(path, points, len(names), 16 if complex_values else 8)
+    return plotname, vectors
 
-    return Waveforms(path, plotname, {name: values.astype(float) for name, values in vectors.items()})
 
-
-def check_data_size(path, points, variables):
+def check_data_size(path, points, variables, value_bytes=8):
     # RawRead stops after No. Points and ignores whatever follows, and it
     # accepts an ASCII value cut short at the end, so we compare the data
     # section with the header ourselves.
@@ -73,7 +90,7 @@ def check_data_size(path, points, variables):
     values = re.search(rb"^Values:\r?\n", content, re.MULTILINE)
     if binary:
         present = len(content) - binary.end()
-        expected = points * variables * 8
+        expected = points * variables * value_bytes
         if present != expected:
             raise RawFileError(f"{path}: binary data holds {present} bytes, the header calls for {expected}")
     elif values:

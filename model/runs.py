@@ -6,8 +6,8 @@ import subprocess
 from pathlib import Path
 
 import numpy as np
-from spicelib import RawRead
 
+from meeda import rawfile
 from model.amplifier import ModelError
 
 # Lines that void a run; ngspice goes on after most of them. A singular matrix or a failed gmin or source
@@ -71,21 +71,14 @@ def values(text, prefix, wanted):
 
 def read_ac(path):
     """{vector name: complex array} of an ngspice ac raw file, with the frequency real."""
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"{path}: no such file")
     try:
-        raw = RawRead(path, dialect="ngspice", verbose=False)
-        vectors = {key(name): np.asarray(raw.get_trace(name).get_wave()) for name in raw.get_trace_names()}
-        points = int(raw.get_raw_property()["No. Points"])
-    except Exception as error:
-        raise ModelError(f"{path}: not a readable ngspice raw file ({type(error).__name__}: {error})") from error
-    if "frequency" not in vectors:
-        raise ModelError(f"{path}: no frequency vector, so not an ac run")
+        record = rawfile.read_ac(path)
+    except rawfile.RawFileError as error:
+        raise ModelError(str(error)) from None
+    vectors = {key(name): values for name, values in record.vectors.items()}
     for name, vector in vectors.items():
-        if len(vector) != points or not np.all(np.isfinite(vector)):
-            raise ModelError(f"{path}: {name} holds {len(vector)} of {points} points or values that are not finite")
-    vectors["frequency"] = np.real(vectors["frequency"])
+        if not np.all(np.isfinite(vector)):
+            raise ModelError(f"{path}: {name} holds values that are not finite")
     return Record(path, vectors)
 
 

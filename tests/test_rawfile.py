@@ -1,8 +1,9 @@
+import struct
 from pathlib import Path
 
 import pytest
 
-from meeda.rawfile import RawFileError, read_raw
+from meeda.rawfile import RawFileError, read_ac, read_raw
 
 CASES = Path(__file__).parent / "cases"
 
@@ -50,3 +51,39 @@ def test_nan_fails():
     waves = read_raw(CASES / "offset_nan.raw")
     with pytest.raises(RawFileError, match="NaN"):
         waves.vector("v(outp)")
+
+
+def write_complex_raw(path, frequency, outp, cut=0, extra=b""):
+    header = ["Title: ac case", "Date: none", "Plotname: AC Analysis", "Flags: complex",
+              "No. Variables: 2", f"No. Points: {len(frequency)}", "Variables:",
+              "\t0\tfrequency\tfrequency", "\t1\tv(outp)\tvoltage"]
+    data = b"".join(struct.pack("<4d", f, 0.0, value.real, value.imag) for f, value in zip(frequency, outp))
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + data[:len(data) - cut] + extra)
+
+
+def test_ac_record(tmp_path):
+    write_complex_raw(tmp_path / "ac.raw", [1e3, 1e6], [11 + 0j, 3 - 4j])
+    waves = read_ac(tmp_path / "ac.raw")
+    assert waves.vector("frequency").tolist() == [1e3, 1e6]
+    assert abs(waves.vector("outp")[1]) == pytest.approx(5)
+    with pytest.raises(RawFileError, match="complex"):
+        read_raw(tmp_path / "ac.raw")
+
+
+def test_cut_ac_record_fails(tmp_path):
+    # half of the last 16-byte complex value missing
+    write_complex_raw(tmp_path / "cut.raw", [1e3, 1e6], [11 + 0j, 3 - 4j], cut=8)
+    with pytest.raises(RawFileError):
+        read_ac(tmp_path / "cut.raw")
+
+
+def test_ac_record_with_data_beyond_its_points_fails(tmp_path):
+    # RawRead stops at No. Points, so a third point of 32 bytes is ours to catch
+    write_complex_raw(tmp_path / "long.raw", [1e3, 1e6], [11 + 0j, 3 - 4j], extra=bytes(32))
+    with pytest.raises(RawFileError, match="calls for 64$"):
+        read_ac(tmp_path / "long.raw")
+
+
+def test_real_record_is_no_ac_record():
+    with pytest.raises(RawFileError, match="frequency"):
+        read_ac(CASES / "offset_positive.raw")
