@@ -390,10 +390,11 @@ The figures are those of the faults check in the sign-off run of commit
    * - miller_unit_open
      - The second Miller cmim unit of each side left on a net of its own,
        so the compensation capacitance is halved. The model follows it
-       (Cc 1.25 pF against 2.51 pF at tt), and the common-mode loop,
+       (Cc 1.25 pF against 2.51 pF at tt, model bench on a patched copy,
+       extracted core, run once outside sign-off), and the common-mode loop,
        compensated through the same capacitors, loses its margin.
      - row cm_stability
-     - 31.96 deg at ff_hot against 45 deg (the other corners 47.2 to 56.6 deg); the model's bandwidth error stays under 15 %
+     - 31.96 deg at ff_hot against 45 deg (the other corners 47.2 to 56.6 deg); in the run on the patched copy the model's bandwidth error is 6.4 to 8.1 %, under its 15 % limit
    * - one_flop_synchroniser
      - The enable synchroniser built with one flop, so bias_en and every
        later step come one clock early and may follow a runt pulse.
