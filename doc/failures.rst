@@ -820,3 +820,13 @@ The model first read the output node's capacitance as Im(Y)/w in the middle
 band, which gave 2.9 pF at tt, because the Miller path leaves a term
 gm2 G1/(w^2 Cc) there. It now fits the whole half-circuit admittance, which
 gives 1.35 to 1.48 pF over the corners.
+
+Two layout builds at once broke each other
+------------------------------------------
+
+With two planted faults that both rebuild the layout, the faults check ran two
+``make layout`` at the same moment, and one stopped while the kit's PCell
+package loaded (``FileNotFoundError`` on ``via_stack_code_pre.py``). The
+package writes and removes fixed file names in the temporary folder. Eight
+builds started together failed 9 times in 24. The layout script now gives each
+build a temporary folder of its own, and 24 such builds all passed.

@@ -86,6 +86,12 @@ class Kit:
     def __init__(self):
         kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
         sys.path[:0] = [kit, os.path.join(kit, "pycell4klayout-api", "source", "python")]
+
+        # The kit's PCell package writes and removes fixed file names in the
+        # temporary folder as it loads, so two builds at once broke each other.
+        # Each build gets a temporary folder of its own.
+        self.scratch = tempfile.TemporaryDirectory(prefix="meeda_pcells_")
+        tempfile.tempdir = self.scratch.name
         import klayout.db
         import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
         self.db = klayout.db
