@@ -28,13 +28,25 @@ cloadn outn 0 1.2p
 .include $ROOT/benches/nodesets.sp
 
 * gain from the output difference between plus and minus 20 mV of input
+* Each figure is read only after the input common mode of the vectors in hand
+* is checked, so a sweep that does not run can't hand on the one before.
 .control
-save outp outn
+save outp outn inp inn
 dc vid -20m 20m 40m
+let incm_seen = (v(inp)[0] + v(inn)[0]) / 2
+if abs(incm_seen - 0.1) > 1m
+  echo "error: the sweep at 0.10 V input did not run"
+  quit 1
+end
 let vout = v(outp) - v(outn)
 let gain_low_vv = (vout[1] - vout[0]) / 40m
 alter vincm dc = 0.4
 dc vid -20m 20m 40m
+let incm_seen = (v(inp)[0] + v(inn)[0]) / 2
+if abs(incm_seen - 0.4) > 1m
+  echo "error: the sweep at 0.40 V input did not run"
+  quit 1
+end
 let vout = v(outp) - v(outn)
 let gain_high_vv = (vout[1] - vout[0]) / 40m
 echo "gain_low_vv = $&dc1.gain_low_vv"
