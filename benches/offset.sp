@@ -29,6 +29,6 @@ cloadn outn 0 1.2p
 
 .control
 dc vid -10m 10m 10m
-write offset.raw v(outp) v(outn) v(inp) v(inn)
+write offset.raw v(outp) v(outn) v(inp) v(inn) v(vcm)
 .endc
 .end

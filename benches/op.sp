@@ -86,7 +86,7 @@ end
 
 * other PMOS
 let pmos_mv = 1e6
-foreach dev xcore.xfdda.xmpc1 xcore.xfdda.xmpc2 xcore.xfdda.xmtop1 xcore.xfdda.xmtop2 xcore.xfdda.xmlp1 xcore.xfdda.xmlp2 xcore.xfdda.xmln1 xcore.xfdda.xmln2 xcore.xcmfb.xmt1a xcore.xcmfb.xmt2a xcore.xcmfb.xmt1b xcore.xcmfb.xmt2b xcore.xcmfb.xmt1c xcore.xcmfb.xmt2c xcore.xcmfb.xmc1 xcore.xcmfb.xmc2 xbias.xmdp1 xbias.xmdp2 xbias.xmdp3 xbias.xmdp4 xbias.xmdpc xbias.xmpon xbias.xmpcn xbias.xmponc xgain.xmkt xgain.xmkip xgain.xmkin xgain.xmkfp xgain.xmkfn
+foreach dev xcore.xfdda.xmpc1 xcore.xfdda.xmpc2 xcore.xfdda.xmtop1 xcore.xfdda.xmtop2 xcore.xfdda.xmlp1 xcore.xfdda.xmlp2 xcore.xfdda.xmln1 xcore.xfdda.xmln2 xcore.xcmfb.xmt1a xcore.xcmfb.xmt2a xcore.xcmfb.xmt1b xcore.xcmfb.xmt2b xcore.xcmfb.xmt1c xcore.xcmfb.xmt2c xcore.xcmfb.xmc1 xcore.xcmfb.xmc2 xcore.xcmfb.xmst xcore.xcmfb.xms1 xcore.xcmfb.xms2 xcore.xcmfb.xmit xcore.xcmfb.xmi1 xcore.xcmfb.xmi2 xcore.xcmfb.xmbd xbias.xmdp1 xbias.xmdp2 xbias.xmdp3 xbias.xmdp4 xbias.xmdpc xbias.xmpon xbias.xmpcn xbias.xmponc xgain.xmkt xgain.xmkip xgain.xmkin xgain.xmkfp xgain.xmkfn
   let margin = 1000 * (@n.xamp.{$dev}.nsg13_lv_pmos[vds] - @n.xamp.{$dev}.nsg13_lv_pmos[vdss])
   let current = 1e6 * abs(@n.xamp.{$dev}.nsg13_lv_pmos[ids])
   let gm = 1e6 * abs(@n.xamp.{$dev}.nsg13_lv_pmos[gm])
@@ -98,7 +98,7 @@ end
 
 * other NMOS
 let nmos_mv = 1e6
-foreach dev xcore.xfdda.xmnc1 xcore.xfdda.xmnc2 xcore.xfdda.xm2p xcore.xfdda.xm2n xcore.xcmfb.xmcd1 xcore.xcmfb.xmcd2 xcore.xcmfb.xmcd3 xcore.xcmfb.xmcd4 xcore.xcmfb.xmcd5 xcore.xcmfb.xmcd6 xcore.xcmfb.xmrd1 xcore.xcmfb.xmrd2 xcore.xcmfb.xmrd3 xcore.xcmfb.xmrd4 xcore.xcmfb.xmrd5 xcore.xcmfb.xmrd6 xbias.xmrc xbias.xmr xbias.xmop1 xbias.xmop2 xbias.xmop3 xbias.xmop4 xbias.xmocp xbias.xmopc xbias.xmdn1 xbias.xmdn2 xbias.xmdnc1 xbias.xmdnc2 xbias.xmdnc3
+foreach dev xcore.xfdda.xmnc1 xcore.xfdda.xmnc2 xcore.xfdda.xm2p xcore.xfdda.xm2n xcore.xcmfb.xmcd1 xcore.xcmfb.xmcd2 xcore.xcmfb.xmcd3 xcore.xcmfb.xmcd4 xcore.xcmfb.xmcd5 xcore.xcmfb.xmcd6 xcore.xcmfb.xmrd1 xcore.xcmfb.xmrd2 xcore.xcmfb.xmrd3 xcore.xcmfb.xmrd4 xcore.xcmfb.xmrd5 xcore.xcmfb.xmrd6 xcore.xcmfb.xmim1 xcore.xcmfb.xmim2 xcore.xcmfb.xmb1 xcore.xcmfb.xmsc xbias.xmrc xbias.xmr xbias.xmop1 xbias.xmop2 xbias.xmop3 xbias.xmop4 xbias.xmocp xbias.xmopc xbias.xmdn1 xbias.xmdn2 xbias.xmdnc1 xbias.xmdnc2 xbias.xmdnc3
   let margin = 1000 * (@n.xamp.{$dev}.nsg13_lv_nmos[vds] - @n.xamp.{$dev}.nsg13_lv_nmos[vdss])
   let current = 1e6 * abs(@n.xamp.{$dev}.nsg13_lv_nmos[ids])
   let gm = 1e6 * abs(@n.xamp.{$dev}.nsg13_lv_nmos[gm])

@@ -4,5 +4,5 @@
 * differential and the common-mode loop alike.
 .subckt meeda_core vdd vss vpp vpn vnp vnn outp outn senp senn vcm vbp vbpc vbn vbnc bias_en cmfb_en
 xfdda vdd vss vpp vpn vnp vnn outp outn cmc vbp vbpc vbn vbnc bias_en cmfb_en meeda_fdda
-xcmfb vdd vss senp senn vcm cmc vbp vbn cmfb_en meeda_cmfb
+xcmfb vdd vss senp senn vcm cmc vbp vbn bias_en cmfb_en meeda_cmfb
 .ends meeda_core

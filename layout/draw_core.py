@@ -276,14 +276,15 @@ def arrangement(devices):
     # stage-2 loads, top sources, PMOS cascodes and the CMFB pair
     rows.append(("P", pick(r"xfdda/xinvp|xfdda/xnhp\d|xfdda/xinvhp|xfdda/xmhp\w|xcmfb/xinvap")
                  + mirrored(pick(r"xfdda/xmlp\d") + pick(r"xfdda/xmtop1") + pick(r"xfdda/xmpc1")
-                            + pick(r"xcmfb/xmc1"),
+                            + pick(r"xcmfb/xmc1") + pick(r"xcmfb/xmi1"),
                             pick(r"xfdda/xmln\d") + pick(r"xfdda/xmtop2") + pick(r"xfdda/xmpc2")
-                            + pick(r"xcmfb/xmc2"))
-                 + pick(r"xcmfb/xinvbp|xcmfb/xmrsw")))
+                            + pick(r"xcmfb/xmc2") + pick(r"xcmfb/xmi2"))
+                 + pick(r"xcmfb/xinvbp|xcmfb/xmrsw|xcmfb/xinvcp|xcmfb/xmbu|xcmfb/xmbd|xcmfb/xmit")
+                 + pick(r"xcmfb/xms\d")))
 
     # tails side by side, A and B alternating, the CMFB tail pairs in the middle of the shortest rows
     tails = interleave(pick(r"xfdda/xmta\d+"), pick(r"xfdda/xmtb\d+"))
-    cmfb_tails = interleave(pick(r"xcmfb/xmt1\w*"), pick(r"xcmfb/xmt2\w*")) + pick(r"xcmfb/xmrs")
+    cmfb_tails = interleave(pick(r"xcmfb/xmt1\w*"), pick(r"xcmfb/xmt2\w*")) + pick(r"xcmfb/xmrs|xcmfb/xmst")
     parts = fold(devices, tails, rows=len(fold(devices, tails + cmfb_tails)))
     shortest = sorted(range(len(parts)), key=lambda index: (width(devices, parts[index]), -index))
     extras = {index: [] for index in range(len(parts))}
@@ -309,9 +310,11 @@ def arrangement(devices):
         rows.append(("P", dummies(mirrored(left, right))))
 
     # folding sinks, the two sides interdigitated, then the cmc sinks among the CMFB diodes and the cmc
-    # replica; dummies at the ends of every row
-    for part in fold(devices, pick(r"xfdda/xmsk\d\w+")):
-        rows.append(("N", dummies(part)))
+    # replica; dummies at the ends of every row, and the integrator's mirror, the steering return and
+    # the tail copy beyond them on the sink rows
+    beyond = [pick(r"xcmfb/xmim\d"), pick(r"xcmfb/xmsc"), pick(r"xcmfb/xmb1")]
+    for index, part in enumerate(fold(devices, pick(r"xfdda/xmsk\d\w+"))):
+        rows.append(("N", dummies(part) + (beyond[index] if index < len(beyond) else [])))
     diodes = interleave(pick(r"xcmfb/xmcd\d+"), pick(r"xcmfb/xmrd\d+"))
     for part in fold(devices, interleave(pick(r"xfdda/xmskc\d\w+"), diodes) + pick(r"xcmfb/xmrep\d+")):
         rows.append(("N", dummies(part)))
@@ -323,8 +326,9 @@ def arrangement(devices):
                  + pick(r"xfdda/xrzp\d") + pick(r"xcmfb/xrsp") + pick(r"xcmfb/xrdeg")
                  + (pick(r"xfdda/xmnc2") + pick(r"xfdda/xm2n") + pick(r"xfdda/xmcln") + pick(r"xfdda/xmhn")
                     + pick(r"xfdda/xrzn\d") + pick(r"xcmfb/xrsn"))[::-1]
-                 + pick(r"xcmfb/xinvbn|xcmfb/xmsd|xcmfb/xmtie")
-                 + pick(r"xfdda/xccp\d") + pick(r"xcmfb/xcsp") + (pick(r"xfdda/xccn\d") + pick(r"xcmfb/xcsn"))[::-1]))
+                 + pick(r"xcmfb/xinvbn|xcmfb/xmsd|xcmfb/xmtie|xcmfb/xinvcn|xcmfb/xmbs|xcmfb/xmpr\w")
+                 + pick(r"xfdda/xccp\d") + pick(r"xcmfb/xcsp") + pick(r"xcmfb/xci")
+                 + (pick(r"xfdda/xccn\d") + pick(r"xcmfb/xcsn"))[::-1]))
     return rows
 
 

@@ -43,7 +43,14 @@ def offset(waves):
     gain, intercept = np.polyfit(vid, vod, 1)
     if gain == 0:
         raise MeasureError(f"{waves.path}: the output does not follow the input")
-    return {"vos_mv": 1e3 * intercept / gain, "dc_gain_vv": gain}
+
+    # output common mode against vcm at zero input, between the two nearest points
+    common = (waves.vector("v(outp)") + waves.vector("v(outn)")) / 2 - waves.vector("v(vcm)")
+    if not vid.min() <= 0 <= vid.max():
+        raise MeasureError(f"{waves.path}: the sweep from {vid.min():.3g} to {vid.max():.3g} V does not reach zero input")
+    order = np.argsort(vid)
+    common_at_zero = np.interp(0.0, vid[order], common[order])
+    return {"vos_mv": 1e3 * intercept / gain, "dc_gain_vv": gain, "cm_offset_mv": 1e3 * common_at_zero}
 
 
 def thd(waves, frequency=100e3, periods=5, harmonics=10):
@@ -137,7 +144,7 @@ def resolve(name):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m meeda.measure", description="Prints a bench's figures from its ngspice raw file.")
     kinds = parser.add_subparsers(dest="kind", required=True)
-    kind = kinds.add_parser("offset", help="input-referred offset and gain from a dc sweep")
+    kind = kinds.add_parser("offset", help="input-referred offset, gain and output common mode from a dc sweep")
     kind.add_argument("file")
     kind = kinds.add_parser("thd", help="THD of vod over the last whole periods of a transient")
     kind.add_argument("file")

@@ -30,7 +30,7 @@ def test_figures_from_run_folder():
 def test_figures_from_working_folder():
     result = run(["offset", "offset_negative.raw"], CASES)
     assert result.returncode == 0, result.stderr
-    assert result.stdout == "vos_mv = -2.15\ndc_gain_vv = 9.4\n"
+    assert result.stdout == "vos_mv = -2.15\ndc_gain_vv = 9.4\ncm_offset_mv = -7.5\n"
 
 
 def test_missing_file_exits_nonzero():

@@ -15,19 +15,32 @@ def measure(kind, name, **options):
 
 # offset
 
-@pytest.mark.parametrize("name, vos_mv, gain", [
-    ("offset_positive.raw", 1.37, 10.6),
-    ("offset_negative.raw", -2.15, 9.4),
+@pytest.mark.parametrize("name, vos_mv, gain, cm_mv", [
+    ("offset_positive.raw", 1.37, 10.6, 4.2),
+    ("offset_negative.raw", -2.15, 9.4, -7.5),
 ])
-def test_offset(name, vos_mv, gain):
+def test_offset(name, vos_mv, gain, cm_mv):
     figures = measure("offset", name)
     assert figures["vos_mv"] == pytest.approx(vos_mv, abs=1e-6)
     assert figures["dc_gain_vv"] == pytest.approx(gain, rel=1e-9)
+    assert figures["cm_offset_mv"] == pytest.approx(cm_mv, abs=1e-6)
+
+
+def test_common_mode_at_zero_input():
+    # 2.5 mV at zero input and 8.5 mV at either end: the mean of the sweep would read 6.5 mV
+    figures = measure("offset", "offset_bowed.raw")
+    assert figures["cm_offset_mv"] == pytest.approx(2.5, abs=1e-6)
+    assert figures["vos_mv"] == pytest.approx(1.37, abs=1e-6)
 
 
 def test_offset_needs_three_points():
     with pytest.raises(MeasureError, match="at least 3"):
         measure("offset", "offset_short.raw")
+
+
+def test_common_mode_needs_zero_input():
+    with pytest.raises(MeasureError, match="does not reach zero input"):
+        measure("offset", "offset_one_sided.raw")
 
 
 # THD
@@ -112,6 +125,8 @@ def test_settle_fails(name, options, message):
     ["settle", "truncated_ascii.raw"],
     ["offset", "garbled_header.raw"],
     ["offset", "offset_missing_vector.raw"],
+    ["offset", "offset_missing_vcm.raw"],
+    ["offset", "offset_one_sided.raw"],
     ["offset", "offset_nan.raw"],
     ["offset", "offset_short.raw"],
     ["thd", "thd_harmonics.raw"],

@@ -10,9 +10,9 @@ CASES = Path(__file__).parent / "cases"
 
 def test_ascii_dc_sweep():
     waves = read_raw(CASES / "offset_positive.raw")
-    assert waves.names() == ["v(v-sweep)", "v(outp)", "v(outn)", "v(inp)", "v(inn)"]
+    assert waves.names() == ["v(v-sweep)", "v(outp)", "v(outn)", "v(inp)", "v(inn)", "v(vcm)"]
     assert waves.vector("v(v-sweep)").tolist() == [-10e-3, 0.0, 10e-3]
-    assert waves.vector("v(outp)")[1] == pytest.approx(0.35 + 10.6 * 1.37e-3 / 2, abs=1e-12)
+    assert waves.vector("v(outp)")[1] == pytest.approx(0.35 + 4.2e-3 + 10.6 * 1.37e-3 / 2, abs=1e-12)
 
 
 def test_binary_transient():

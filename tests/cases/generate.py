@@ -54,11 +54,16 @@ def pair(common, differential):
 
 # dc sweeps
 
-def offset_sweep(gain, offset, inputs, drop=()):
+def offset_sweep(gain, offset, inputs, drop=(), common=0.0, bow=0.0):
+    # the output common mode sits common (V) from vcm at zero input and bows by bow * vid^2
     vod = [gain * (vid + offset) for vid in inputs]
     outp, outn = pair(OUTPUT_COMMON, vod)
+    shift = [common + bow * vid ** 2 for vid in inputs]
+    outp = [v + d for v, d in zip(outp, shift)]
+    outn = [v + d for v, d in zip(outn, shift)]
     inp, inn = pair(INPUT_COMMON, inputs)
-    columns = {"v(v-sweep)": inputs, "v(outp)": outp, "v(outn)": outn, "v(inp)": inp, "v(inn)": inn}
+    columns = {"v(v-sweep)": inputs, "v(outp)": outp, "v(outn)": outn, "v(inp)": inp, "v(inn)": inn,
+               "v(vcm)": [OUTPUT_COMMON] * len(inputs)}
     return {name: values for name, values in columns.items() if name not in drop}
 
 
@@ -162,8 +167,13 @@ def cases():
     binary = {"thd_harmonics.raw", "thd_pure.raw"}
 
     records = {
-        "offset_positive.raw": ("DC transfer characteristic", offset_sweep(10.6, 1.37e-3, [-10e-3, 0.0, 10e-3])),
-        "offset_negative.raw": ("DC transfer characteristic", offset_sweep(9.4, -2.15e-3, [-20e-3, -10e-3, 0.0, 10e-3, 20e-3])),
+        "offset_positive.raw": ("DC transfer characteristic", offset_sweep(10.6, 1.37e-3, [-10e-3, 0.0, 10e-3], common=4.2e-3)),
+        "offset_negative.raw": ("DC transfer characteristic", offset_sweep(9.4, -2.15e-3, [-20e-3, -10e-3, 0.0, 10e-3, 20e-3],
+                                                                           common=-7.5e-3)),
+        "offset_bowed.raw": ("DC transfer characteristic", offset_sweep(10.6, 1.37e-3, [-10e-3, 0.0, 10e-3],
+                                                                        common=2.5e-3, bow=60.0)),
+        "offset_one_sided.raw": ("DC transfer characteristic", offset_sweep(10.6, 1.37e-3, [5e-3, 10e-3, 15e-3])),
+        "offset_missing_vcm.raw": ("DC transfer characteristic", offset_sweep(10.6, 1.37e-3, [-10e-3, 0.0, 10e-3], drop={"v(vcm)"})),
         "offset_short.raw": ("DC transfer characteristic", offset_sweep(10.6, 1.37e-3, [-10e-3, 10e-3])),
         "offset_missing_vector.raw": ("DC transfer characteristic", offset_sweep(10.6, 1.37e-3, [-10e-3, 0.0, 10e-3], drop={"v(inn)"})),
         "thd_harmonics.raw": ("Transient Analysis", sine_record(100e3, 3.4, [0.22, 0.0018 * 0.22, 0.0024 * 0.22], [0.3, 1.1, -2.0])),
@@ -198,7 +208,7 @@ def cases():
     files["offset_nan.raw"] = raw_text("DC transfer characteristic", sweep, False)
     offset_text = files["offset_positive.raw"].decode()
     files["garbled_header.raw"] = offset_text.replace("No. Points: 3\n", "No. Points: three\n").encode()
-    files["garbled_count.raw"] = offset_text.replace("No. Variables: 5", "No. Variables: 4").encode()
+    files["garbled_count.raw"] = offset_text.replace("No. Variables: 6", "No. Variables: 5").encode()
     thd_bytes = files["thd_harmonics.raw"]
     points = len(records["thd_harmonics.raw"][1]["time"])
     files["garbled_points.raw"] = thd_bytes.replace(f"No. Points: {points}\n".encode(), f"No. Points: {points - 1}\n".encode())

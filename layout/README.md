@@ -21,24 +21,25 @@ other's margins, with no further gap.
 
 | Group | Contents |
 |---|---|
-| PMOS loads | stage-2 loads, top sources, PMOS cascodes, CMFB pair, small PMOS control devices |
-| tails | the pair tails, A and B alternating, with the CMFB tail pairs and the replica source in the middle of the shortest rows |
+| PMOS loads | stage-2 loads, top sources, PMOS cascodes, CMFB pair with the integrator's pair between its halves, small PMOS control devices and the steering pair |
+| tails | the pair tails, A and B alternating, with the CMFB tail pairs, the replica source and the steering tail in the middle of the shortest rows |
 | pairs | pairs A and B in one 2-D common centroid over two rows, a shorted dummy at each end |
-| sinks | folding sinks, the two summing nodes interdigitated, dummies at the ends of every row |
+| sinks | folding sinks, the two summing nodes interdigitated, dummies at the ends of every row, then the integrator's mirror, the steering return and the tail copy beyond the dummies |
 | cmc sinks | cmc sinks interleaved with the CMFB diodes, then the cmc replica, dummies at the ends |
 | stage 2 | NMOS cascodes, stage 2, clamps, the nulling and sense resistors, the degeneration resistor in the middle, small NMOS control devices at the ends |
 
 The resistors are turned on their side, so that they are no taller than
 the transistors beside them, and both heads come down to the band below.
-The Miller and sense capacitors (cmim, between Metal5 and TopMetal1) are
-laid over the stage-2 row and the lowest cmc-sink rows, mirrored about the
+The Miller, sense and integrator capacitors (cmim, between Metal5 and
+TopMetal1) are laid over the stage-2 row and the lowest cmc-sink rows, mirrored about the
 centre line and far from the pairs. Nothing but Metal5 and TopMetal1 is drawn
 there, so the devices beneath keep their own wiring. Each bottom plate comes
 down by a Metal5 strip, and each top plate by TopMetal1 onto a Metal5 island
 below the plate, then through a via stack onto its track.
 
 Each pair unit sits in its own n-well, tied with metal to its pair's common
-source. The CMFB pair devices have their own wells on their sources too. All
+source. The CMFB pair, the integrator's pair and the steering pair have
+their own wells on their sources too. All
 other PMOS devices sit in wells at vdd. A dummy has every terminal on its supply, so LVS drops it.
 Its source and drain strips are tied up into its gate bar and on to the tap
 strip above, so a row whose only supply pins are on dummies (the pairs) needs
