@@ -830,3 +830,27 @@ package loaded (``FileNotFoundError`` on ``via_stack_code_pre.py``). The
 package writes and removes fixed file names in the temporary folder. Eight
 builds started together failed 9 times in 24. The layout script now gives each
 build a temporary folder of its own, and 24 such builds all passed.
+
+Integrator wound up at start-up
+-------------------------------
+
+The CMFB's first integrating path had its tail on vbp, so it kept integrating
+for the 500 ns that the startup bench holds the outputs near a rail, while the
+fast pair was cut off. The startup figure at ss_cold went from -7 to -18 mV.
+The integrator's tail is now a 1:60 copy of the d1 diode current, so it stops
+whenever the fast pair is cut off.
+
+Floating integrator nodes lost the start-up operating point
+-----------------------------------------------------------
+
+The integrator's nodes floated while bias_en was low, and the startup deck at
+ss_cold then reached its operating point only through the transient fallback,
+which ignores the deck's initial conditions. The integrator is now preset
+while either enable is low, the steering tail's gate is held at vdd in
+power-down, and the node sets were regenerated with the new nets.
+
+Integrator mirror at the edge of saturation
+-------------------------------------------
+
+The integrator's first NMOS mirror (8u/8u) had 3 mV of margin at ff_hot in the
+op bench. At 2u/10u it has 68 mV.
