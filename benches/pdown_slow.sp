@@ -6,7 +6,11 @@
 
 * supplies and bench references
 vdd vdd 0 {vdd}
-vvcm vcm 0 0.35
+* vcm from a buffered mid-supply reference shared by the I and Q channels. A low-power
+* follower has about 500 Ohm of output resistance over the wake-up's 1 to 10 MHz, and the
+* two channels wake and sleep together and draw alike, so each sees 1 kOhm.
+vvcm vcmref 0 0.35
+rvcm vcmref vcm 1k
 iref 0 iref 2.5u
 
 * 8 MHz clock, rising edges at 62.5 ns + k 125 ns
@@ -38,7 +42,7 @@ cloadn outn 0 1.2p
 .include $ROOT/benches/solver_options.sp
 
 .control
-save v(ready) v(en) v(outp) v(outn) v(vdd) i(vdd) i(vvcm)
+save v(ready) v(en) v(outp) v(outn) v(vdd) i(vdd) i(vvcm) v(vcm) v(vcmref) v(short_en)
 
 * A 5 ns step limit needs the clock and enable fed through 1 kOhm, wire
 * estimates on every net and no floating node in the bias bank. Even so it is
@@ -76,5 +80,46 @@ meas tran idd_early avg i(vdd) from=7u to=8u
 meas tran ivcm_early avg i(vvcm) from=7u to=8u
 let i_pd_early_ua = (-idd_early + abs(ivcm_early))*1e6
 echo "i_pd_early_ua = $&i_pd_early_ua"
+
+* Power-down entry: each output's largest distance from 0.35 V from en falling to the end,
+* while short_en is high, the same for their common mode, and the time until both are back
+* within 10 mV and stay there
+let half = 0.5*vdd_level
+meas tran t_fall when v(en)=$&half fall=1
+let t_shorted = t_fall + 5n
+meas tran short_low_max min v(short_en) from=$&t_shorted to=10u
+if short_low_max < half
+  echo "error: short_en fell again after en fell"
+  quit 1
+end
+let outp_off = abs(v(outp) - v(vcmref))
+let outn_off = abs(v(outn) - v(vcmref))
+meas tran outp_pd max outp_off from=$&t_fall to=10u
+meas tran outn_pd max outn_off from=$&t_fall to=10u
+let out_pd_mv = 1e3*max(outp_pd, outn_pd)
+echo "out_pd_mv = $&out_pd_mv"
+let cm_off = abs(0.5*(v(outp) + v(outn)) - v(vcmref))
+meas tran cm_pd max cm_off from=$&t_fall to=10u
+let out_pd_cm_mv = 1e3*cm_pd
+echo "out_pd_cm_mv = $&out_pd_cm_mv"
+let outp_out = outp_off gt 0.01
+let outn_out = outn_off gt 0.01
+let either_out = outp_out + outn_out
+let outside = (either_out gt 0.5)*(time gt t_fall)
+if outside[length(time) - 1] > 0
+  echo "error: an output is still more than 10 mV from vcm at the end"
+  quit 1
+end
+let pd_settle_us = (vecmax(outside*time) - t_fall)*1e6
+if pd_settle_us < 0
+  let pd_settle_us = 0
+end
+echo "pd_settle_us = $&pd_settle_us"
+
+* the vcm node's largest excursion from 0.35 V, from the first enable edge on
+let vcm_off = abs(v(vcm) - v(vcmref))
+meas tran vcm_peak max vcm_off from=31n to=10u
+let vcm_excursion_mv = 1e3*vcm_peak
+echo "vcm_excursion_mv = $&vcm_excursion_mv"
 .endc
 .end

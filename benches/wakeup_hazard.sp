@@ -6,7 +6,11 @@
 
 * supplies and bench references
 vdd vdd 0 {vdd}
-vvcm vcm 0 0.35
+* vcm from a buffered mid-supply reference shared by the I and Q channels. A low-power
+* follower has about 500 Ohm of output resistance over the wake-up's 1 to 10 MHz, and the
+* two channels wake and sleep together and draw alike, so each sees 1 kOhm.
+vvcm vcmref 0 0.35
+rvcm vcmref vcm 1k
 iref 0 iref 2.5u
 
 * 8 MHz clock, rising edges at 62.5 ns + k 125 ns
@@ -39,7 +43,7 @@ cloadn outn 0 1.2p
 .include $ROOT/benches/solver_options.sp
 
 .control
-save v(outp) v(outn) v(inp) v(inn) v(en) v(bias_en) v(cmfb_en) v(short_en) v(ready) v(vdd) i(vdd) i(vvcm)
+save v(outp) v(outn) v(inp) v(inn) v(en) v(bias_en) v(cmfb_en) v(short_en) v(ready) v(vdd) i(vdd) i(vvcm) v(vcm) v(vcmref)
 
 * The step limit needs the clock and enable fed through 1 kOhm, wire
 * estimates on every net and no floating node in the bias bank. At 2 ns the
@@ -105,5 +109,23 @@ echo "cm_before_mv = $&cm_before_mv"
 echo "i_vcm_before_ua = $&i_vcm_before_ua"
 echo "release_step_mv = $&release_step_mv"
 echo "release_step_pct = $&release_step_pct"
+
+* each output's largest distance from 0.35 V behind the shorts, from the enable edge to
+* cmfb_en (stage 2 held) and to the shorts opening, and the vcm node's own excursion
+let t_cmfb = t_en + cmfb_release_ns*1e-9
+let outp_off = abs(v(outp) - v(vcmref))
+let outn_off = abs(v(outn) - v(vcmref))
+let vcm_off = abs(v(vcm) - v(vcmref))
+meas tran outp_held max outp_off from=$&t_en to=$&t_cmfb
+meas tran outn_held max outn_off from=$&t_en to=$&t_cmfb
+meas tran outp_shorted max outp_off from=$&t_en to=$&t_open
+meas tran outn_shorted max outn_off from=$&t_en to=$&t_open
+meas tran vcm_peak max vcm_off from=$&t_en to=6u
+let out_held_mv = 1e3*max(outp_held, outn_held)
+let out_shorted_mv = 1e3*max(outp_shorted, outn_shorted)
+let vcm_excursion_mv = 1e3*vcm_peak
+echo "out_held_mv = $&out_held_mv"
+echo "out_shorted_mv = $&out_shorted_mv"
+echo "vcm_excursion_mv = $&vcm_excursion_mv"
 .endc
 .end
