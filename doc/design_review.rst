@@ -260,8 +260,16 @@ across mismatch. Only R21 and R23 are fixed so far. The others stand open in
        -11.8 mV from vcm on average with a sigma of 18 mV, so about a third
        of the dice would miss the startup row's 20 mV.
      - serious
-     - Open: a CMFB with DC gain or matched bias mirrors.
-     - not yet
+     - A slow integrating path beside the degenerated pair: an undegenerated
+       PMOS pair (sense against vcm) into a 2 pF integrator steers 5 uA
+       either way at the cmc diode, which raises the common-mode DC loop gain
+       from 47 to 72 to 78 dB. Its tail follows the cmc diode's current, so
+       it can't wind up while the outputs sit at a rail. Over the offset
+       bench's 100 samples at tt the output common mode now sits within -3.1
+       to +4.7 mV of vcm (sigma 1.57 mV). It also brings startup_low_incm to
+       9.5 mV at ss_cold (R27).
+     - rows cm_offset and cm_offset_spread (100 samples at tt), the startup
+       and startup_low_incm rows; planted fault integrator_preset_on_en
    * - R23
      - The catch devices carried 0.52 uA at ff_hot and 1.60 uA at ff, 1.08 V,
        85 C, taken from pair B, which raised the gain at 0.25 V from 10.98 to
