@@ -11,9 +11,9 @@ vdd vdd 0 {vdd}
 * two channels wake and sleep together and draw alike, so each sees 1 kOhm.
 vvcm vcmref 0 0.35
 rvcm vcmref vcm 1k
-* the vcm route to both channels; with no capacitance on the node the pdown run at
-* ff_hot stopped at a switching edge (timestep too small on vcm)
-cvcm vcm 0 1p
+* the reference's decoupling at the channels' vcm pin; with only 1 pF of route on the
+* node the pdown runs stopped at switching edges (timestep too small on vcm)
+cvcm vcm 0 10p
 iref 0 iref 2.5u
 
 * 8 MHz clock, rising edges at 62.5 ns + k 125 ns

@@ -224,8 +224,8 @@ sign-off run, against mismatch samples of the gain_cm bench at tt and at two
 crossings, against op runs at the crossings and copies of the biaswake and
 pdown benches that wrote their waveforms, and by one reviewer who read the
 netlists and benches. R21 to R23 show rows met at nominal devices and missed
-across mismatch. Only R21 and R23 are fixed so far. The others stand open in
-``signoff/pending``.
+across mismatch. R21 to R23 are fixed and R26 in part. R24, R25 and the rest
+of R26 stand open in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -263,10 +263,10 @@ across mismatch. Only R21 and R23 are fixed so far. The others stand open in
      - A slow integrating path beside the degenerated pair: an undegenerated
        PMOS pair (sense against vcm) into a 2 pF integrator steers 5 uA
        either way at the cmc diode, which raises the common-mode DC loop gain
-       from 47 to 72 to 78 dB. Its tail follows the cmc diode's current, so
+       from 46 to 48 dB to 72 to 78 dB. Its tail follows the cmc diode's current, so
        it can't wind up while the outputs sit at a rail. Over the offset
        bench's 100 samples at tt the output common mode now sits within -3.1
-       to +4.7 mV of vcm (sigma 1.57 mV). It also brings startup_low_incm to
+       to +4.7 mV of vcm (sigma 1.57 mV, sign-off run of commit 434020d). It also brings startup_low_incm to
        9.5 mV at ss_cold (R27).
      - rows cm_offset and cm_offset_spread (100 samples at tt), the startup
        and startup_low_incm rows; planted fault integrator_preset_on_en
@@ -291,16 +291,26 @@ across mismatch. Only R21 and R23 are fixed so far. The others stand open in
      - Behind the shorts the outputs dip to 0.14 V and rise to 0.70 V at
        ss_cold after bias_en, and rise to 0.66 V after en falls.
      - minor
-     - Open: keep the outputs within about 100 mV of vcm at the mode
-       changes.
-     - not yet
+     - Open. wakeup now prints each output's largest distance from vcm
+       behind the shorts (out_held_mv, out_shorted_mv), and pdown the same
+       after en falls (out_pd_mv) with the time back within 10 mV
+       (pd_settle_us). The aim of 100 mV is missed (Design failures, "Outputs
+       far from vcm at the mode changes").
+     - wakeup and pdown print the figures; listed in ``signoff/pending``
    * - R26
      - gain_cm read its 0.40 V figure from a second sweep without checking
        it, and vcm is an ideal source in every bench.
      - minor
-     - Open: check the second sweep, feed vcm through a reference's output
-       impedance.
-     - not yet
+     - gain_cm checks the input common mode of each sweep's vectors before
+       it reads the figure, and fails with "the sweep at 0.40 V input did
+       not run" otherwise (a copy of the deck whose second sweep names a
+       missing source, run once at tt, gave that error and no figure). The
+       wakeup benches feed vcm through 1 kOhm with 10 pF of decoupling and
+       print the vcm node's largest excursion (vcm_excursion_mv, 11.4 to
+       18.6 mV with 1 pF in the sign-off run of commit 434020d). Open for
+       the pdown benches, which still take vcm from an ideal source because
+       their transient stopped at switching edges with it (Design failures).
+     - gain_cm, wakeup and pdown benches
 
 Review of the centre-tap driver
 -------------------------------
@@ -338,9 +348,10 @@ between 10.930 and 11.092 V/V, and no latch from either rail at any corner run.
        the two ends, with a sigma of only 0.45 mV, so the driver shifts the
        whole spread of R22 rather than widening it.
      - serious
-     - Open, with R22: the CMFB's DC gain removes the static part. The
-       startup row is now also run at 0.10 V input.
-     - row startup_low_incm (20.5 mV at ss_cold, pending); the crossings
+     - Fixed with R22: the CMFB's integrating path removes the static
+       part. The startup row is also run at 0.10 V input.
+     - row startup_low_incm (9.5 mV at ss_cold in the sign-off run of commit
+       434020d, 20.5 mV before); the crossings
        at 0.10 V in ``make crossings``
    * - R28
      - The driver follows the input common mode at 100 kHz, so the R1

@@ -854,3 +854,25 @@ Integrator mirror at the edge of saturation
 
 The integrator's first NMOS mirror (8u/8u) had 3 mV of margin at ff_hot in the
 op bench. At 2u/10u it has 68 mV.
+
+Outputs far from vcm at the mode changes
+----------------------------------------
+
+The wakeup and pdown benches now print how far each output moves from vcm
+while the shorts are closed. In the sign-off run of commit 434020d the
+outputs move 210 mV (ff_hot) to 346 mV (ss_cold) from vcm between the enable
+edge and the release, and the pdown bench, with vcm fed through 1 kOhm in that
+run, read 232 to 424 mV (ss_hot) after en falls, with 0.33 to 1.01 us back
+to within 10 mV. The aim of the design review (R25) is 100 mV. The outputs
+dip while the bias comes up, then sit at stage 2's gate-source voltage while
+stage 2 is held as a diode, and after en falls the stage-2 loads run on until
+vbp is pulled up. A rework of the boost timer, the vbp pull-up and the hold is
+not in the circuit yet.
+
+vcm behind a reference resistance
+---------------------------------
+
+With vcm fed through 1 kOhm alone, the pdown transient stopped at a switching
+edge at ff_hot (timestep too small on vcm). With 1 pF of route added it
+stopped at ss_cold (on vcm), and with 10 pF of decoupling at ff_hot (on clk). The wakeup benches keep the 1 kOhm with 10 pF of
+decoupling. The pdown benches take vcm from an ideal source again.

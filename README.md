@@ -45,10 +45,15 @@ Every row is held at the worst of the four corners unless it names one. The
 corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C)
 and ff_hot (1.32 V, 85 C), with the slow and fast resistor and capacitor corners.
 
-Every figure below comes from the sign-off run of commit 7a68154
-(`make build pytest`, then `signoff run` on `signoff/meeda.toml` and
-`signoff/meeda_core.toml`, in a fresh clone with an empty HOME). The circuit
-is that of commit 47c8d9a.
+Every figure below comes from the sign-off run of commit 434020d
+(`make build`, then `signoff run` on `signoff/meeda.toml` and
+`signoff/meeda_core.toml`, in a fresh clone), with the CMFB's integrating path.
+In that run the pdown bench at ss_cold stopped at a switching edge with vcm fed
+through 1 kOhm, so the pdown bench now takes vcm from an ideal source, and its
+figures come from `signoff sim signoff/meeda.toml pdown` at the four corners on
+the next commit. The wakeup bench's vcm decoupling went from 1 to 10 pF after
+that run, and a run of the later bench gave the same wake-up time and power
+within 1 ns and 1 uW.
 meeda_core (the FDDA and its CMFB) is simulated as extracted from its layout
 (capacitance only). The bias bank and the gain network are hand-written
 netlists with estimated wire loads, and the sequencer is synthesised kit cells.
@@ -57,29 +62,31 @@ Offset, CMRR and PSRR come from the mismatch samples at tt.
 
 | Parameter | Bench | Min | Typ | Max | Unit | Specification |
 |---|---|---|---|---|---|---|
-| Closed-loop -3 dB bandwidth into 1 pF | ac | 3.58 | 4.98 | 5.24 | MHz | at least 1.5 |
-| Input-referred offset, sigma of 100 samples | offset | | 0.27 | | mV | at most 1.5 |
+| Closed-loop -3 dB bandwidth into 1 pF | ac | 3.56 | 4.97 | 5.23 | MHz | at least 1.5 |
+| Input-referred offset, sigma of 100 samples | offset | | 0.32 | | mV | at most 1.5 |
 | Input-referred noise at 500 kHz | noise | 11.8 | 13.4 | 15.8 | nV/rtHz | at most 20 |
 | THD, 20 mV peak at 100 kHz | thd | 0.029 | 0.033 | 0.038 | % | at most 0.5 |
 | Gain after wake-up, 20 mV input | wakeup | 10.991 | 11.005 | 11.014 | V/V | 10.78 to 11.22 |
-| DC gain at input common mode 0.10 V | gain_cm | 10.968 | 10.996 | 11.008 | V/V | 10.78 to 11.22 (own row) |
-| DC gain at input common mode 0.40 V | gain_cm | 10.999 | 11.018 | 11.018 | V/V | 10.78 to 11.22 (own row) |
-| DC gain at 0.10 V, 30 mismatch samples at tt and ff_hot | gain_cm | 10.915 | | 11.049 | V/V | 10.78 to 11.22, every sample (own row) |
-| DC gain at 0.40 V, 30 mismatch samples at tt and ff_hot | gain_cm | 10.954 | | 11.064 | V/V | 10.78 to 11.22, every sample (own row) |
-| Gain sigma at 0.10 V, 30 samples | gain_cm | 0.197 | 0.197 | 0.198 | % | at most 0.3 (own row) |
-| DC gain at 0.10 V, ff, 1.32 V, -20 C | gain_cm | 11.002 | | | V/V | 10.78 to 11.22 (own row) |
+| DC gain at input common mode 0.10 V | gain_cm | 10.967 | 10.995 | 11.008 | V/V | 10.78 to 11.22 (own row) |
+| DC gain at input common mode 0.40 V | gain_cm | 11.000 | 11.016 | 11.016 | V/V | 10.78 to 11.22 (own row) |
+| DC gain at 0.10 V, 30 mismatch samples at tt and ff_hot | gain_cm | 10.903 | | 11.018 | V/V | 10.78 to 11.22, every sample (own row) |
+| DC gain at 0.40 V, 30 mismatch samples at tt and ff_hot | gain_cm | 10.945 | | 11.038 | V/V | 10.78 to 11.22, every sample (own row) |
+| Gain sigma at 0.10 V, 30 samples, tt and ff_hot | gain_cm | 0.188 | | 0.190 | % | at most 0.3 (own row) |
+| DC gain at 0.10 V, ff, 1.32 V, -20 C | gain_cm | 11.001 | | | V/V | 10.78 to 11.22 (own row) |
 | DC gain at 0.40 V, ff, 1.08 V, 85 C | gain_cm | | | 11.000 | V/V | 10.78 to 11.22 (own row) |
-| Wake-up time, en to settled output | wakeup | 0.814 | 0.835 | 0.844 | us | at most 2 |
-| Active power | wakeup | 0.594 | 0.673 | 0.755 | mW | at most 0.8 at tt |
+| Wake-up time, en to settled output | wakeup | 0.820 | 0.860 | 0.860 | us | at most 2 |
+| Active power | wakeup | 0.605 | 0.687 | 0.770 | mW | at most 0.8 at tt |
 | Power-down current, clock running | pdown | 0.016 | 0.032 | 0.509 | uA | at most 1 |
-| Differential phase margin | stb | 75.3 | 76.2 | 78.6 | deg | at least 60 |
-| Common-mode phase margin | stb | 53.8 | 65.0 | 71.2 | deg | at least 45 |
-| Centre-tap driver phase margin, 0.10 V input | stb_track | 85.2 | 86.1 | 88.1 | deg | at least 60 (own row) |
-| Output common-mode error 1 us after start from a rail | startup | 2.7 | 10.0 | 10.0 | mV | at most 20 |
-| The same at 0.10 V input | startup | 4.7 | 14.5 | 20.5 | mV | at most 20 (own row, missed at ss_cold, pending) |
-| CMRR at 100 kHz, least of 30 samples | cmrr | 60.4 | | | dB | at least 60 (stretch) |
-| Input-referred PSRR at 100 kHz, least of 30 samples | psrr | 84.6 | | | dB | at least 45 (stretch) |
-| Model bandwidth against the transistors | model | 2.3 | 3.1 | 3.3 | % | at most 15 |
+| Differential phase margin | stb | 75.3 | 76.1 | 78.6 | deg | at least 60 |
+| Common-mode phase margin | stb | 50.8 | 60.3 | 64.7 | deg | at least 45 |
+| Centre-tap driver phase margin, 0.10 V input | stb_track | 85.3 | 86.3 | 88.3 | deg | at least 60 (own row) |
+| Output common-mode error 1 us after start from a rail | startup | 0.5 | 5.2 | 7.6 | mV | at most 20 |
+| The same at 0.10 V input | startup | 4.2 | 8.2 | 9.5 | mV | at most 20 (own row) |
+| Output common mode at zero input against vcm, 100 samples at tt | offset | -3.08 | | 4.67 | mV | -20 to 20, every sample (own row) |
+| The same, sigma | offset | | 1.57 | | mV | at most 5 (own row) |
+| CMRR at 100 kHz, least of 30 samples | cmrr | 62.5 | | | dB | at least 60 (stretch) |
+| Input-referred PSRR at 100 kHz, least of 30 samples | psrr | 90.1 | | | dB | at least 45 (stretch) |
+| Model bandwidth against the transistors | model | 2.2 | 3.0 | 3.3 | % | at most 15 |
 | Sequencer testbench and reset test, failures | logic | | 0 | | | 0 |
 | Sequencer routing violations, stock flow | flow | | 0 | | | 0 |
 | Sequencer worst slack, slow corner, 5 % derate | flow | | 0.275 | | ns | at least 0 |
@@ -87,8 +94,8 @@ Offset, CMRR and PSRR come from the mismatch samples at tt.
 
 The worst corner is ss_hot for bandwidth and noise, ff_hot for the wake-up
 time, the phase margins and the power-down current, and tt for the start-up
-error at 0.25 V input. In the same run the DC loop gain is 47.3 dB
-(differential, ff_hot) and 46.3 dB (common mode, ss_hot) at its lowest, and the
+error at 0.25 V input. In the same run the DC loop gain is 47.2 dB
+(differential, ff_hot) and 71.8 dB (common mode, ff_hot) at its lowest, and the
 centre-tap driver's loop crosses over at 3.6 to 5.8 MHz. In
 `signoff run signoff/meeda_core.toml` of the same sign-off run the bandwidth of the
 core alone is at least 3.58 MHz, the worst LU.b distance 8.63 um and the least
@@ -99,23 +106,28 @@ the specification's gain limits at 0.10 and 0.40 V at every corner, across 30
 mismatch samples at tt and ff_hot, and at the two crossings where it came
 closest to them before the centre-tap driver. Every locked transistor row is
 met at every corner with the core extracted, and no deck of the run needed
-ngspice's transient fallback to reach its operating point. The start-up error
-at 0.10 V input, a row of our own, reads 20.5 mV at ss_cold against 20 mV,
-because the driver draws up to 48 uA from the outputs there. It stands in
-`signoff/pending` until the CMFB gets DC gain (design review R22). The CMRR
-stretch row is met by 0.4 dB, because the driver also follows the input common
-mode at 100 kHz (design review R28). The crossings of the specification's
+ngspice's transient fallback to reach its operating point, except stb_track,
+which the run notes as converged through the fallback. The CMFB's integrating
+path holds the output common mode at zero input within -3.1 to +4.7 mV of vcm
+over the offset bench's 100 mismatch samples (design review R22), and brings
+the start-up error at 0.10 V input down from 20.5 to 9.5 mV at ss_cold. The
+CMRR stretch row is met by 2.5 dB, because the driver also follows the input
+common mode at 100 kHz (design review R28). The crossings of the specification's
 ranges are in the Crossings document under `doc/`. The aims still missed and
 the operating point that the decks' node sets do not reach at one crossing
 stand in `signoff/pending` with their cause, their best figure and the
 attempts made.
 
-Four planted faults, each a patch in `tests/faults/` that sign-off applies to
+Five planted faults, each a patch in `tests/faults/` that sign-off applies to
 a copy of the project, must each fail a row or check: pair B's drains crossed
 (row gain_cm_low), one Miller capacitor unit a side left open (row
-cm_stability), a one-flop enable synchroniser (row logic_bench), and the pairs'
-wells tied to vdd in the layout (LVS of meeda_core). All four were caught in
-the sign-off run of commit 7a68154. The Datasheet document under `doc/` gives
+cm_stability), the CMFB integrator's preset driven by the wrong enable so that
+it shorts the integrator in operation (row cm_offset_spread), a one-flop enable
+synchroniser (row logic_bench), and the pairs' wells tied to vdd in the layout
+(LVS of meeda_core). All five were caught in the sign-off run of commit
+434020d. The Datasheet document under `doc/`, still drawn from the sign-off
+run of commit 7a68154 before the CMFB's integrating path (listed in
+`signoff/pending`), gives
 the electrical characteristics with their curves, the mismatch statistics,
 the wake-up timing and the model against the transistors at each corner.
 
@@ -144,9 +156,11 @@ the extracted core.
 While bias_en is high and cmfb_en still low, stage 2 is held as a diode
 (transmission gates from each output to its stage-2 gate), so the outputs sit
 near vcm behind the shorts instead of rising with the stage-2 loads. In the
-wakeup runs of that CI run the release step is 0.13 % (ss_cold) to 0.51 %
-(ss_hot) of the final output, and the peak vcm current 11.8 uA (ss_hot) to
-19.5 uA (tt), against the aims of 20 % and 40 uA. The centre-tap driver starts
+wakeup runs of the sign-off run of commit 434020d the release step is 0.10 %
+(tt) to 0.55 % (ss_hot) of the final output, and the peak vcm current 11.4 uA
+(ss_hot) to 18.6 uA (tt), against the aims of 20 % and 40 uA. Behind the
+shorts the outputs still move 210 to 346 mV from vcm before the release and
+up to 424 mV after en falls (design review R25, open). The centre-tap driver starts
 with cmfb_en, while the shorts still hold the outputs.
 
 ![Wake-up at tt, extracted core](doc/wakeup_tt.png)
@@ -161,7 +175,7 @@ generated one at a time through KLayout's Python) as a common-centroid unit
 array: pairs A and B in one 2-D centroid with dummies, tails side by side,
 sinks interdigitated, and the capacitors, resistors and stage 2 mirrored about
 the centre line. The notes beside the layout script give the floorplan. The
-core measures 214.2 by 212.2 um (45,487 um2 in LVS, sign-off run of commit 7a68154),
+core measures 214.2 by 217.6 um (46,645 um2 in LVS, sign-off run of commit 434020d),
 against the plan's target of 40,000 um2. The drawing was reworked six times
 from 66,536 um2, and the catch devices have since left it. The rest
 would need smaller devices, so the target stands in `signoff/pending` as out of
@@ -216,10 +230,11 @@ by name, so it needs `--schematic`, and `--at incm=0.1` moves its input common
 mode. `benches/crossings.toml` adds the crossing corners for single runs
 (`signoff sim benches/crossings.toml ac --corner ff_hot_low`).
 
-The sign-off run of commit 7a68154 (build, pytest and both configurations)
-took 9 minutes 2 seconds of wall time on 8 cores in a fresh clone with an
-empty HOME. Both configurations ended SIGNOFF OPEN, with only the pending
-items open and the lock passing. The wake-up decks run with a 1 ns step limit
+In the sign-off run of commit 434020d, `signoff run` on the two
+configurations took 14 minutes 35 seconds and 27 seconds of wall time on 8
+cores in a fresh clone, with other simulations sharing the machine. The pdown
+bench stopped there at ss_cold (see above), and meeda_core ended SIGNOFF OPEN
+with only its pending area goal open and the lock passing. The wake-up decks run with a 1 ns step limit
 and the power-down decks with 5 ns, with a current tolerance of 1 nA and a
 1 TOhm shunt on every node, which adds under 1 nA to the power-down current.
 `make model` runs the model bench at the four corners, `make logic` the
