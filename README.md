@@ -51,7 +51,7 @@ Every figure below comes from the sign-off run of commit 434020d
 In that run the pdown bench at ss_cold stopped at a switching edge with vcm fed
 through 1 kOhm, so the pdown bench now takes vcm from an ideal source, and its
 figures come from `signoff sim signoff/meeda.toml pdown` at the four corners on
-the next commit. The wakeup bench's vcm decoupling went from 1 to 10 pF after
+commit fa18bb8. The wakeup bench's vcm decoupling went from 1 to 10 pF after
 that run, and a run of the later bench gave the same wake-up time and power
 within 1 ns and 1 uW.
 meeda_core (the FDDA and its CMFB) is simulated as extracted from its layout
@@ -76,7 +76,7 @@ Offset, CMRR and PSRR come from the mismatch samples at tt.
 | DC gain at 0.40 V, ff, 1.08 V, 85 C | gain_cm | | | 11.000 | V/V | 10.78 to 11.22 (own row) |
 | Wake-up time, en to settled output | wakeup | 0.820 | 0.860 | 0.860 | us | at most 2 |
 | Active power | wakeup | 0.605 | 0.687 | 0.770 | mW | at most 0.8 at tt |
-| Power-down current, clock running | pdown | 0.016 | 0.032 | 0.509 | uA | at most 1 |
+| Power-down current, clock running | pdown | 0.016 | 0.033 | 0.514 | uA | at most 1 |
 | Differential phase margin | stb | 75.3 | 76.1 | 78.6 | deg | at least 60 |
 | Common-mode phase margin | stb | 50.8 | 60.3 | 64.7 | deg | at least 45 |
 | Centre-tap driver phase margin, 0.10 V input | stb_track | 85.3 | 86.3 | 88.3 | deg | at least 60 (own row) |
@@ -160,7 +160,8 @@ wakeup runs of the sign-off run of commit 434020d the release step is 0.10 %
 (tt) to 0.55 % (ss_hot) of the final output, and the peak vcm current 11.4 uA
 (ss_hot) to 18.6 uA (tt), against the aims of 20 % and 40 uA. Behind the
 shorts the outputs still move 210 to 346 mV from vcm before the release and
-up to 424 mV after en falls (design review R25, open). The centre-tap driver starts
+up to 421 mV after en falls (pdown at ss_hot, single-bench run on commit
+fa18bb8; design review R25, open). The centre-tap driver starts
 with cmfb_en, while the shorts still hold the outputs.
 
 ![Wake-up at tt, extracted core](doc/wakeup_tt.png)
