@@ -390,8 +390,8 @@ Planted faults
 
 Each planted fault is a patch in ``tests/faults/`` that sign-off applies to a
 copy of the project, rebuilds there, and reruns the named row or check on.
-The figures are those of the faults check in the sign-off run of commit
-7a68154, in which all four were caught.
+The figures are those of the faults checks in the sign-off run of commit
+434020d, in which all five were caught.
 
 .. list-table::
    :header-rows: 1
@@ -409,11 +409,21 @@ The figures are those of the faults check in the sign-off run of commit
    * - miller_unit_open
      - The second Miller cmim unit of each side left on a net of its own,
        so the compensation capacitance is halved. The model follows it
-       (Cc 1.25 pF against 2.51 pF at tt, model bench on a patched copy,
-       extracted core, run once outside sign-off), and the common-mode loop,
+       (Cc 1.25 pF against 2.51 pF at tt, model bench on a patched copy of
+       commit 7a68154, extracted core, run once outside sign-off), and the
+       common-mode loop,
        compensated through the same capacitors, loses its margin.
      - row cm_stability
-     - 31.96 deg at ff_hot against 45 deg (the other corners 47.2 to 56.6 deg); in the run on the patched copy the model's bandwidth error is 6.4 to 8.1 %, under its 15 % limit
+     - 28.88 deg at ff_hot against 45 deg, and under 45 deg at three of the
+       four corners (51.5 deg at most); in the model run on the patched copy
+       the model's bandwidth error is 6.4 to 8.1 %, under its 15 % limit
+   * - integrator_preset_on_en
+     - The CMFB integrator's preset switch driven from the enable instead of
+       its inverse, so it shorts the integrating capacitor whenever the CMFB
+       runs and only the degenerated pair is left.
+     - row cm_offset_spread
+     - an output common-mode sigma of 15.06 mV over the offset bench's 100
+       samples at tt, against 5 mV
    * - one_flop_synchroniser
      - The enable synchroniser built with one flop, so bias_en and every
        later step come one clock early and may follow a runt pulse.
